@@ -1,0 +1,153 @@
+# Comparator and latch fixture
+
+source [file join [file dirname [info script]] ngspice.tcl]
+
+namespace eval fixture {
+    variable vdd 0
+    variable period 1e-6
+    variable probes 0
+    variable seconds 0.0
+}
+
+# Read a setting that signoff gives each run
+proc fixture::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Source impedances, kit-cell drivers and load around the comparator and latch
+# Every code and trim pin starts low and is moved later with alter.
+proc fixture::deck {path period {eh_wave ""} {clock_wave ""}} {
+    variable vdd
+    set vdd [setting SIGNOFF_VDD]
+    set half [expr {$period / 2.0}]
+    if {$eh_wave eq ""} {
+        set eh_wave "dc $vdd"
+    }
+    if {$clock_wave eq ""} {
+        set clock_wave "pulse(0 $vdd $half 100p 100p $half $period)"
+    }
+    set lines [list \
+        "Haztrip comparator and latch fixture" \
+        ".include [setting SIGNOFF_HEADER]" \
+        ".include [setting SIGNOFF_NETLIST]" \
+        "" \
+        "* supplies through their source impedances" \
+        "vstore_src store_src 0 dc $vdd" \
+        "rstore store_src vstore 10" \
+        "cstore vstore 0 100n" \
+        "veh_src eh_src 0 $eh_wave" \
+        "reh eh_src veh 10k" \
+        "ceh veh 0 1n" \
+        "" \
+        "* clock and logic pins through kit cells" \
+        "vclk clk_src 0 $clock_wave" \
+        "xclk clk_src 0 0 vstore vstore clk sky130_fd_sc_hd__buf_2"]
+    set pins {}
+    foreach pin {code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5} {
+        lappend lines "v$pin ${pin}_src 0 dc 0" "x$pin ${pin}_src 0 0 vstore vstore $pin sky130_fd_sc_hd__buf_2"
+        lappend pins $pin
+    }
+    lappend lines \
+        "" \
+        "* comparator, latch and load" \
+        "xcomparator vstore 0 veh clk [join $pins] outp outn haztrip_comparator" \
+        "xlatch vstore 0 outp outn above haztrip_latch" \
+        "xload above 0 0 vstore vstore above_b sky130_fd_sc_hd__inv_1" \
+        ".end"
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+}
+
+# Start ngspice on a fresh fixture in the run folder
+proc fixture::start {{period 1e-6} {name fixture} {eh_wave ""} {clock_wave ""}} {
+    variable period
+    set folder [setting SIGNOFF_DIR]
+    set path [file join $folder $name.sp]
+    deck $path $period $eh_wave $clock_wave
+    ngspice::start $path [file join $folder $name.log]
+    ngspice::command "save v(above) v(vstore) v(veh) v(clk)"
+}
+
+# Drive a bus of pins from a word
+proc fixture::word {prefix width value} {
+    variable vdd
+    if {![string is integer -strict $value] || $value < 0 || $value >= (1 << $width)} {
+        error "$prefix word '$value' is out of range"
+    }
+    for {set bit 0} {$bit < $width} {incr bit} {
+        set level [expr {($value >> $bit) & 1 ? $vdd : 0}]
+        ngspice::command "alter v$prefix$bit dc = $level"
+    }
+}
+
+proc fixture::code {value} {
+    word code 4 $value
+}
+
+proc fixture::trim {value} {
+    word trim 6 $value
+}
+
+# Two decisions from the operating point; the second is read
+proc fixture::decide {headroom} {
+    variable vdd
+    variable period
+    variable probes
+    variable seconds
+    ngspice::command "alter veh_src dc = [expr {$vdd - $headroom}]"
+    set begin [clock milliseconds]
+    ngspice::command "tran [expr {$period / 200.0}] [expr {2.0 * $period}]"
+    set seconds [expr {$seconds + ([clock milliseconds] - $begin) / 1000.0}]
+    incr probes
+
+    # read the pins at the second rising edge and the latch before the third
+    set edge [expr {1.5 * $period}]
+    set store [ngspice::measure store_at "find v(vstore) at=$edge"]
+    set harvest [ngspice::measure eh_at "find v(veh) at=$edge"]
+    set level [ngspice::measure above_at "find v(above) at=[expr {1.95 * $period}]"]
+    if {$level > 0.8 * $vdd} {
+        set above 1
+    } elseif {$level < 0.2 * $vdd} {
+        set above 0
+    } else {
+        error "undecided latch output [format %.3f $level] V at headroom [format %.2f [expr {$headroom * 1e3}]] mV"
+    }
+    return [dict create above $above pin [expr {$store - $harvest}]]
+}
+
+# Probe prefix for search::curve: set the code, then decide
+proc fixture::decide_code {code headroom} {
+    fixture::code $code
+    return [decide $headroom]
+}
+
+# Mean wall time of one transient
+proc fixture::transient_seconds {} {
+    variable probes
+    variable seconds
+    if {$probes == 0} {
+        error "no transient was run"
+    }
+    return [expr {$seconds / $probes}]
+}
+
+# Run a bench body, stopping ngspice and failing the run on any error
+proc fixture::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts "bench failed: $message"
+        ngspice::stop
+        exit 1
+    }
+    ngspice::stop
+}
+
+# The 16 trips at one trim word, each window seeded from the trip below
+proc fixture::trip_curve {word} {
+    trim $word
+    set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 -0.004 0.0216]
+    return [dict get $result trips]
+}

@@ -1,0 +1,143 @@
+# Trip and trim searches
+
+namespace eval search {}
+
+# Check a probe's answer
+proc search::answer {result headroom} {
+    if {[catch {dict get $result above} above] || [catch {dict get $result pin} pin]} {
+        error "probe at [format %.5f $headroom] V gave no decision: '$result'"
+    }
+    if {$above ni {0 1} || ![string is double -strict $pin]} {
+        error "probe at [format %.5f $headroom] V gave a garbled decision: '$result'"
+    }
+    return [list $above [expr {$pin - $headroom}]]
+}
+
+# Bisect the headroom at which the decision turns from 0 to 1
+# A window whose end is never confirmed is moved by its own width, a bounded number of times.
+proc search::trip {probe low high {resolution 0.2e-3} {moves 6}} {
+    if {!($high > $low) || !($resolution > 0)} {
+        error "bad trip window $low .. $high at resolution $resolution"
+    }
+    set width [expr {$high - $low}]
+    set probes 0
+    set offsets {}
+    for {set move 0} {$move <= $moves} {incr move} {
+        set a $low
+        set b $high
+        set seen_below 0
+        set seen_above 0
+
+        # narrow the window
+        while {$b - $a > $resolution} {
+            set middle [expr {($a + $b) / 2.0}]
+            lassign [answer [{*}$probe $middle] $middle] above offset
+            incr probes
+            lappend offsets $offset
+            if {$above} {
+                set b $middle
+                set seen_above 1
+            } else {
+                set a $middle
+                set seen_below 1
+            }
+        }
+
+        # confirm an end that no probe reached
+        if {!$seen_below} {
+            lassign [answer [{*}$probe $a] $a] above offset
+            incr probes
+            lappend offsets $offset
+            if {$above} {
+                set high $a
+                set low [expr {$a - $width}]
+                continue
+            }
+        }
+        if {!$seen_above} {
+            lassign [answer [{*}$probe $b] $b] above offset
+            incr probes
+            lappend offsets $offset
+            if {!$above} {
+                set low $b
+                set high [expr {$b + $width}]
+                continue
+            }
+        }
+        set offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+        return [dict create trip [expr {($a + $b) / 2.0 + $offset}] probes $probes]
+    }
+    error "no trip within [expr {$moves + 1}] windows of [format %.1f [expr {$width * 1e3}]] mV"
+}
+
+# Find the trips of a list of codes, each window seeded from the previous trip
+# The probe prefix is called with the code and the headroom.
+proc search::curve {probe codes first_low first_high step_low step_high {resolution 0.2e-3}} {
+    set trips {}
+    set probes 0
+    set previous ""
+    foreach code $codes {
+        if {$previous eq ""} {
+            set low $first_low
+            set high $first_high
+        } else {
+            set low [expr {$previous + $step_low}]
+            set high [expr {$previous + $step_high}]
+        }
+        set found [trip [list {*}$probe $code] $low $high $resolution]
+        set previous [dict get $found trip]
+        lappend trips $previous
+        incr probes [dict get $found probes]
+        puts "search: code $code trips at [format %.2f [expr {$previous * 1e3}]] mV after [dict get $found probes] probes"
+    }
+    return [dict create trips $trips probes $probes]
+}
+
+# Choose the trim word whose trip lies nearer the target
+# decide is called with a word and returns the decision at the target headroom;
+# trip_at is called with a word and returns its trip. With falling set, the trip
+# falls as the word rises.
+proc search::trim_word {decide trip_at target words {falling 1}} {
+    if {$words < 2} {
+        error "a trim needs at least two words"
+    }
+
+    # bisect the first word on the far side of the target
+    set low -1
+    set high $words
+    set probes 0
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set above [{*}$decide $middle]
+        incr probes
+        if {$above ni {0 1}} {
+            error "trim decision at word $middle is garbled: '$above'"
+        }
+        if {$above == $falling} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+
+    # measure both bracketing words and keep the nearer
+    set best ""
+    set candidates {}
+    foreach word [list $low $high] {
+        if {$word < 0 || $word >= $words} {
+            continue
+        }
+        set trip [{*}$trip_at $word]
+        if {![string is double -strict $trip]} {
+            error "trip at word $word is garbled: '$trip'"
+        }
+        lappend candidates $word $trip
+        set distance [expr {abs($trip - $target)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $word
+            set best_distance $distance
+            set best_trip $trip
+        }
+    }
+    return [dict create word $best trip $best_trip candidates $candidates decisions $probes]
+}

@@ -1,0 +1,22 @@
+# Trip bench
+
+source [file join [file dirname [info script]] lib fixture.tcl]
+source [file join [file dirname [info script]] lib search.tcl]
+source [file join [file dirname [info script]] lib figures.tcl]
+
+fixture::main {
+    puts "trip: 16 trips at trim word 32"
+    fixture::start
+    set trips [fixture::trip_curve 32]
+
+    # report steps and every trip
+    lassign [figures::step_range $trips] step_min step_max
+    figures::print step_min_mv $step_min 1e3
+    figures::print step_max_mv $step_max 1e3
+    set code 0
+    foreach trip $trips {
+        figures::print trip_code${code}_mv $trip 1e3
+        incr code
+    }
+    figures::print transient_s [fixture::transient_seconds] 1.0
+}

@@ -1,0 +1,199 @@
+# Bench library tests
+
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set lib [file join $here .. benches lib]
+source [file join $lib search.tcl]
+source [file join $lib figures.tcl]
+source [file join $lib ngspice.tcl]
+
+# Read a curve of trips in mV from a case file
+proc read_case {name} {
+    set file [open [file join $::here cases $name]]
+    set values {}
+    foreach line [split [read $file] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} {
+            continue
+        }
+        lappend values {*}$line
+    }
+    close $file
+    return $values
+}
+
+# Comparator stand-in: above when the headroom exceeds a threshold, pins read 2 mV high
+proc threshold_probe {threshold headroom} {
+    return [dict create above [expr {$headroom > $threshold}] pin [expr {$headroom + 0.002}]]
+}
+
+proc curve_probe {code headroom} {
+    set threshold [expr {0.020 + 0.010 * $code + 0.002 * sin(3.14159 * $code / 15.0)}]
+    return [dict create above [expr {$headroom > $threshold}] pin $headroom]
+}
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# trip search
+test trip-known "trip found within half a resolution step, pin offset added" -body {
+    set found [search::trip {threshold_probe 0.0473} 0.040 0.0656]
+    near [dict get $found trip] 0.0493 0.00011
+} -result 1
+
+test trip-below-window "window moves down to a trip below it" -body {
+    set found [search::trip {threshold_probe 0.012} 0.020 0.0456]
+    near [dict get $found trip] 0.014 0.00011
+} -result 1
+
+test trip-above-window "window moves up to a trip above it" -body {
+    set found [search::trip {threshold_probe 0.080} 0.020 0.0456]
+    near [dict get $found trip] 0.082 0.00011
+} -result 1
+
+test trip-never-flips "a decision that never changes fails" -body {
+    search::trip {threshold_probe -1.0} 0.020 0.0456 0.2e-3 3
+} -returnCodes error -match glob -result "no trip within 4 windows*"
+
+test trip-garbled-decision "a decision other than 0 or 1 fails" -body {
+    search::trip {apply {{h} {dict create above 2 pin $h}}} 0.0 0.1
+} -returnCodes error -match glob -result "*garbled*"
+
+test trip-missing-pin "a probe with no pin reading fails" -body {
+    search::trip {apply {{h} {dict create above 1}}} 0.0 0.1
+} -returnCodes error -match glob -result "*gave no decision*"
+
+test trip-bad-window "an empty window fails" -body {
+    search::trip {threshold_probe 0.05} 0.1 0.1
+} -returnCodes error -match glob -result "bad trip window*"
+
+test curve-known "16 seeded searches land on a bowed curve" -body {
+    set result [search::curve curve_probe {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 -0.004 0.0216]
+    set worst 0.0
+    set code 0
+    foreach trip [dict get $result trips] {
+        set expected [expr {0.020 + 0.010 * $code + 0.002 * sin(3.14159 * $code / 15.0)}]
+        set worst [expr {max($worst, abs($trip - $expected))}]
+        incr code
+    }
+    list [expr {$worst <= 0.00011}] [expr {[dict get $result probes] <= 16 * 9}]
+} -result {1 1}
+
+# nearer-word trim search
+proc falling_decide {shift target word} {
+    expr {$target > 0.1653 - 0.0021 * $word + $shift}
+}
+proc falling_trip {shift word} {
+    expr {0.1653 - 0.0021 * $word + $shift}
+}
+
+test trim-lower-word "falling curve, lower bracketing word nearer" -body {
+    set trim [search::trim_word {falling_decide 0.0 0.100} {falling_trip 0.0} 0.100 64 1]
+    list [dict get $trim word] [dict get $trim candidates]
+} -result {31 {31 0.10020000000000001 32 0.0981}}
+
+test trim-upper-word "falling curve, upper bracketing word nearer" -body {
+    dict get [search::trim_word {falling_decide 0.0015 0.100} {falling_trip 0.0015} 0.100 64 1] word
+} -result 32
+
+proc rising_decide {target word} {
+    expr {$target > 0.035 + 0.0021 * $word}
+}
+proc rising_trip {word} {
+    expr {0.035 + 0.0021 * $word}
+}
+
+test trim-rising "rising curve, nearer word kept" -body {
+    dict get [search::trim_word {rising_decide 0.100} rising_trip 0.100 64 0] word
+} -result 31
+
+test trim-out-of-reach "target beyond the last word ends on the last word" -body {
+    dict get [search::trim_word {falling_decide 0.0 -0.100} {falling_trip 0.0} -0.100 64 1] word
+} -result 63
+
+test trim-garbled "a garbled decision fails" -body {
+    search::trim_word {apply {{word} {return x}}} {falling_trip 0.0} 0.100 64 1
+} -returnCodes error -match glob -result "*garbled*"
+
+# figure arithmetic
+test steps-bowed "step range of a bowed curve" -body {
+    lmap value [figures::step_range [read_case curve_bowed.txt]] {format %.1f $value}
+} -result {10.0 10.4}
+
+test steps-reversed "a swapped pair gives a negative smallest step" -body {
+    lmap value [figures::step_range [read_case curve_reversed.txt]] {format %.1f $value}
+} -result {-4.0 22.0}
+
+test error-bowed "trip error of a bowed curve, worst at code 0" -body {
+    format %.1f [figures::error_max [read_case curve_bowed.txt] 20 10]
+} -result 2.0
+
+test error-reversed "trip error of a swapped pair, worst at code 8" -body {
+    format %.1f [figures::error_max [read_case curve_reversed.txt] 20 10]
+} -result 12.0
+
+test error-garbled "an unparsed trip fails" -body {
+    figures::error_max [read_case curve_garbled.txt] 20 10
+} -returnCodes error -match glob -result "not a finite number*"
+
+test error-short "a curve short of 16 trips fails" -body {
+    figures::error_max [read_case curve_short.txt] 20 10
+} -returnCodes error -result "expected 16 values, got 15"
+
+test worst-both-orders "largest magnitude in either order" -body {
+    list [figures::worst {5e-9 7e-9}] [figures::worst {7e-9 5e-9}] [figures::worst {0.002 -0.003}] [figures::worst {-0.003 0.002}]
+} -result {7e-9 7e-9 -0.003 -0.003}
+
+test worst-empty "no values fails" -body {
+    figures::worst {}
+} -returnCodes error -result "no values"
+
+test span-known "reach below and above one entry" -body {
+    lmap value [figures::span {1 5 3 9 2} 2] {format %.1f $value}
+} -result {2.0 6.0}
+
+test span-index "an index outside the curve fails" -body {
+    figures::span {1 5} 2
+} -returnCodes error -match glob -result "index 2 outside*"
+
+test print-known "figures print in the form name = value" -body {
+    figures::print step_min_mv 0.0096 1e3
+} -output "step_min_mv = 9.600\n"
+
+test print-nan "a figure that is not a number fails" -body {
+    figures::print step_min_mv nan 1e3
+} -returnCodes error -match glob -result "not a finite number*"
+
+# measures through a live ngspice
+test measure-known "a measure of an RC step reads 1 - e^-1" -setup {
+    set folder [makeDirectory ngspice_case]
+    ngspice::start [file join $here cases rc.sp] [file join $folder rc.log]
+    ngspice::command "tran 10n 3u"
+} -body {
+    format %.3f [ngspice::measure vb "find v(b) at=1u"]
+} -cleanup {
+    ngspice::stop
+} -result 0.632
+
+test measure-failed "a measure past the end of the run fails" -setup {
+    set folder [makeDirectory ngspice_case]
+    ngspice::start [file join $here cases rc.sp] [file join $folder rc.log]
+    ngspice::command "tran 10n 3u"
+} -body {
+    ngspice::measure vb "find v(b) at=9u"
+} -cleanup {
+    ngspice::stop
+} -returnCodes error -match glob -result "*measure vb failed*"
+
+test command-error "an ngspice error fails the command" -setup {
+    set folder [makeDirectory ngspice_case]
+    ngspice::start [file join $here cases rc.sp] [file join $folder rc.log]
+} -body {
+    ngspice::command "notacommand 1 2"
+} -cleanup {
+    ngspice::stop
+} -returnCodes error -match glob -result "ngspice failed*"
+
+cleanupTests
