@@ -166,6 +166,27 @@ test print-nan "a figure that is not a number fails" -body {
     figures::print step_min_mv nan 1e3
 } -returnCodes error -match glob -result "not a finite number*"
 
+test code-error-known "distance from the expected code, either side" -body {
+    list [figures::code_error {result 9 valid 1 over 0 harvest 1 busy 0} 9 0 1] \
+        [figures::code_error {result 7 valid 1 over 0 harvest 1 busy 0} 9 0 1] \
+        [figures::code_error {result 11 valid 1 over 0 harvest 1 busy 0} 9 0 1]
+} -result {0 2 2}
+
+test code-error-flags "a wrong harvest or over flag counts 16" -body {
+    list [figures::code_error {result 0 valid 1 over 0 harvest 1 busy 0} 0 0 0] \
+        [figures::code_error {result 0 valid 1 over 0 harvest 0 busy 0} 0 0 1] \
+        [figures::code_error {result 15 valid 1 over 0 harvest 1 busy 0} 15 1 1] \
+        [figures::code_error {result 3 valid 1 over 0 harvest 0 busy 0} 0 0 0]
+} -result {16 16 16 0}
+
+test code-error-unfinished "a search still busy counts 16" -body {
+    figures::code_error {result 4 valid 0 over 0 harvest 1 busy 1} 4 0 1
+} -result 16
+
+test code-error-garbled "an answer without its flags fails" -body {
+    figures::code_error {result 4 valid 1} 4 0 1
+} -returnCodes error -match glob -result "answer has no over*"
+
 # measures through a live ngspice
 test measure-known "a measure of an RC step reads 1 - e^-1" -setup {
     set folder [makeDirectory ngspice_case]

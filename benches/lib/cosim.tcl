@@ -135,7 +135,7 @@ proc cosim::answer {lines} {
         }
     }
     foreach line $lines {
-        if {[regexp {search result (\S+) valid (\S+) over (\S+) harvest (\S+) busy (\S+)} $line -> result valid over harvest busy]} {
+        if {[regexp {^\s*search result (\S+) valid (\S+) over (\S+) harvest (\S+) busy (\S+)} $line -> result valid over harvest busy]} {
             set answer {}
             foreach key {result valid over harvest busy} {
                 set value [set $key]

@@ -79,3 +79,26 @@ proc figures::print {name value {scale 1.0} {digits 3}} {
     numbers [list $value]
     puts [format "%s = %.${digits}f" $name [expr {$value * $scale}]]
 }
+
+# Distance of a search answer from the expected code
+# A wrong harvest or over flag, or a search that never ended, counts 16.
+proc figures::code_error {answer code over harvest} {
+    foreach key {result valid over harvest busy} {
+        if {![dict exists $answer $key] || ![string is integer -strict [dict get $answer $key]]} {
+            error "answer has no $key: '$answer'"
+        }
+    }
+    if {[dict get $answer valid] != 1 || [dict get $answer busy] != 0} {
+        return 16
+    }
+    if {[dict get $answer harvest] != $harvest} {
+        return 16
+    }
+    if {!$harvest} {
+        return 0
+    }
+    if {[dict get $answer over] != $over} {
+        return 16
+    }
+    return [expr {abs([dict get $answer result] - $code)}]
+}

@@ -17,8 +17,35 @@ proc fixture::setting {name} {
     return $::env($name)
 }
 
-# Source impedances, kit-cell drivers and load around the comparator and latch
-# Every code and trim pin starts low and is moved later with alter.
+# Supplies through their source impedances and the clock through a kit cell
+proc fixture::supplies {eh_wave clock_wave} {
+    variable vdd
+    set vdd [setting SIGNOFF_VDD]
+    return [list \
+        "* supplies through their source impedances" \
+        "vstore_src store_src 0 dc $vdd" \
+        "rstore store_src vstore 10" \
+        "cstore vstore 0 100n" \
+        "veh_src eh_src 0 $eh_wave" \
+        "reh eh_src veh 10k" \
+        "ceh veh 0 1n" \
+        "" \
+        "* clock through a kit cell" \
+        "vclk clk_src 0 $clock_wave" \
+        "xclk clk_src 0 0 vstore vstore clk sky130_fd_sc_hd__buf_2"]
+}
+
+# Pins held by DC sources through kit cells, each moved later with alter
+proc fixture::pins {names values} {
+    set lines [list "" "* logic pins through kit cells"]
+    foreach pin $names value $values {
+        lappend lines "v$pin ${pin}_src 0 dc $value" "x$pin ${pin}_src 0 0 vstore vstore $pin sky130_fd_sc_hd__buf_2"
+    }
+    return $lines
+}
+
+# The comparator and latch with their drivers and load
+# Every code and trim pin starts low.
 proc fixture::deck {path period {eh_wave ""} {clock_wave ""}} {
     variable vdd
     set vdd [setting SIGNOFF_VDD]
@@ -29,34 +56,20 @@ proc fixture::deck {path period {eh_wave ""} {clock_wave ""}} {
     if {$clock_wave eq ""} {
         set clock_wave "pulse(0 $vdd $half 100p 100p $half $period)"
     }
+    set names {code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5}
     set lines [list \
         "Haztrip comparator and latch fixture" \
         ".include [setting SIGNOFF_HEADER]" \
         ".include [setting SIGNOFF_NETLIST]" \
         "" \
-        "* supplies through their source impedances" \
-        "vstore_src store_src 0 dc $vdd" \
-        "rstore store_src vstore 10" \
-        "cstore vstore 0 100n" \
-        "veh_src eh_src 0 $eh_wave" \
-        "reh eh_src veh 10k" \
-        "ceh veh 0 1n" \
-        "" \
-        "* clock and logic pins through kit cells" \
-        "vclk clk_src 0 $clock_wave" \
-        "xclk clk_src 0 0 vstore vstore clk sky130_fd_sc_hd__buf_2"]
-    set pins {}
-    foreach pin {code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5} {
-        lappend lines "v$pin ${pin}_src 0 dc 0" "x$pin ${pin}_src 0 0 vstore vstore $pin sky130_fd_sc_hd__buf_2"
-        lappend pins $pin
-    }
-    lappend lines \
+        {*}[supplies $eh_wave $clock_wave] \
+        {*}[pins $names [lrepeat 10 0]] \
         "" \
         "* comparator, latch and load" \
-        "xcomparator vstore 0 veh clk [join $pins] outp outn haztrip_comparator" \
+        "xcomparator vstore 0 veh clk [join $names] outp outn haztrip_comparator" \
         "xlatch vstore 0 outp outn above haztrip_latch" \
         "xload above 0 0 vstore vstore above_b sky130_fd_sc_hd__inv_1" \
-        ".end"
+        ".end"]
     set file [open $path w]
     puts $file [join $lines \n]
     close $file
@@ -150,4 +163,23 @@ proc fixture::trip_curve {word} {
     trim $word
     set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 -0.004 0.0216]
     return [dict get $result trips]
+}
+
+# Search the trim word at code 8 and keep the nearer of the two bracketing words
+# The trim units sit on the reference side, so the trip falls as the word rises.
+proc fixture::trim_search {{target 0.100}} {
+    code 8
+    set result [search::trim_word [list fixture::decide_word $target] [list fixture::trip_at_word $target] $target 64 1]
+    puts "trim: words and trips [dict get $result candidates], word [dict get $result word] kept"
+    return [dict get $result word]
+}
+
+proc fixture::decide_word {target word} {
+    trim $word
+    return [dict get [decide $target] above]
+}
+
+proc fixture::trip_at_word {target word} {
+    trim $word
+    return [dict get [search::trip fixture::decide [expr {$target - 0.008}] [expr {$target + 0.008}]] trip]
 }
