@@ -38,13 +38,24 @@ xmonitor vstore_monitor veh 0 clk code0 code1 code2 code3 trim0 trim1 trim2 trim
 xabove above 0 0 vstore vstore above_b sky130_fd_sc_hd__inv_1
 xeh_ok eh_ok 0 0 vstore vstore eh_ok_b sky130_fd_sc_hd__inv_1
 
+* Use Gear integration, because the trapezoidal rule rings in the supply
+* current at every clock edge and biases a nanoampere average.
+.option method=gear
+
 .control
 save i(vmonitor) v(above) v(eh_ok)
+echo "current: six periods at 1 kHz, headroom 95 mV"
 tran 1u 6m
 
 * average over five whole periods after the first
+* The sentinel catches a failed meas, which keeps its old value.
+let i_avg = -1
 meas tran i_avg avg i(vmonitor) from=1m to=6m
-let i_store_avg_na = i_avg * 1e9
-echo "i_store_avg_na = $&i_store_avg_na"
+if i_avg lt -0.5
+  echo "current: the average current measure failed"
+else
+  let i_store_avg_na = i_avg * 1e9
+  echo "i_store_avg_na = $&i_store_avg_na"
+end
 .endc
 .end

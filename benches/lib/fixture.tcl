@@ -76,8 +76,9 @@ proc fixture::deck {path period {eh_wave ""} {clock_wave ""}} {
 }
 
 # Start ngspice on a fresh fixture in the run folder
-proc fixture::start {{period 1e-6} {name fixture} {eh_wave ""} {clock_wave ""}} {
+proc fixture::start {{clock_period 1e-6} {name fixture} {eh_wave ""} {clock_wave ""}} {
     variable period
+    set period $clock_period
     set folder [setting SIGNOFF_DIR]
     set path [file join $folder $name.sp]
     deck $path $period $eh_wave $clock_wave
