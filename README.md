@@ -1,0 +1,123 @@
+# Haztrip
+
+Haztrip is a reference-free headroom monitor for an indoor-photovoltaic power manager on SKY130. It tells the power manager how far the harvester node V_EH sits below the store V_STORE, as a 4-bit code whose sixteen trip points are meant to lie 10 mV apart from 20 to 170 mV of V_STORE − V_EH. A clocked comparator compares V_EH with V_STORE directly. Its offset, and so its trip point, is set by binary-sized input units that the code moves onto the sense side, so the monitor needs no reference voltage and no divider, and the trip follows V_STORE by construction. A 6-bit trim word on pins removes the residual offset at one code.
+
+This release holds the first transistor schematics of every block, the search logic, and the benches. Nothing is drawn yet, and several rows of the specification are still open (see [Status](#status)).
+
+## Block diagram
+
+```
+ V_EH ──┬──────────────────────────────┐
+        │                              ▼ sense         outp/outn
+        │     V_STORE ──────────► haztrip_comparator ───────────► haztrip_latch ──► above
+        │                 ref      ▲      ▲      ▲
+        │                   clk ───┘ code[3:0] trim[5:0] (pins)
+        │                              ▲
+        ▼ (supply and input)           │
+  haztrip_schmitt ──flag/flag_b──► haztrip_level_shifter ──► eh_ok
+   (V_EH domain)                  ▲ ls_en      (V_STORE domain)
+                                  │
+  haztrip_search (logic) ◄── above, eh_ok;  ──► code, ls_en, result, valid, over, harvest
+```
+
+Every block but the Schmitt detector runs from V_STORE. The Schmitt detector runs from V_EH, so checking for harvest costs the store nothing.
+
+## Blocks
+
+| Block | File | Topology |
+| --- | --- | --- |
+| Comparator | spice/haztrip_comparator.spice | StrongARM latch with NMOS inputs. Low-threshold input units (nfet_01v8_lvt, W = 2 um, L = 2 um), each with its own source switch. Sense side (gates on V_EH): a 152 um base and code units of 1, 2, 4 and 8. Reference side (gates on V_STORE): a 114 um base, a partner for every code unit that conducts while its bit is low, and trim units of 1 to 32. Off dummies equalise the drain capacitance, and 1.4 pF of MOS capacitance on each drain sets the integration time. |
+| Output latch | spice/haztrip_latch.spice | NAND set-reset latch on the precharged comparator outputs |
+| Schmitt detector | spice/haztrip_schmitt.spice | threshold-voltage referenced detector (thick-oxide NMOS against a native load, with a flag-switched boost load for hysteresis) followed by a six-transistor Schmitt inverter and two inverters, all on V_EH |
+| Level shifter | spice/haztrip_level_shifter.spice | current-mirror shifter enabled by ls_en, which cuts its own branch once switched and holds a low output when disabled or when both inputs are low |
+| Top | spice/haztrip.spice | instances only |
+| Search | rtl/haztrip_search.sv | counter and small state machine, synthesisable |
+
+### Ports of the top
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| vstore, vss | supply | store (1.62 to 1.98 V) and ground |
+| veh | in | harvester node, sensed and the supply of the Schmitt detector |
+| clk | in | comparator clock; the decision is made on the rising edge |
+| code0 … code3 | in | trip code from the search logic |
+| trim0 … trim5 | in | trim word, 32 nominal; a larger word lowers the trip |
+| ls_en | in | level-shifter enable from the search logic |
+| above | out | 1 when V_STORE − V_EH is above the trip of the present code |
+| eh_ok | out | level-shifted Schmitt flag, low while ls_en is low |
+
+### Search logic
+
+haztrip_search runs on the comparator clock. It samples above and moves the code on the falling edge, so the code is steady through precharge and the next decision.
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| clk, rst_n | in | clock, asynchronous reset |
+| start | in | begins a search; ignored while busy |
+| force, code_in[3:0] | in | force drives code_in to the comparator and ends any search |
+| above, eh_ok | in | latched decision, level-shifted Schmitt flag |
+| code[3:0] | out | to the comparator |
+| ls_en | out | high for two cycles at the start of a search |
+| harvest | out | eh_ok as sampled at the start, held with the result |
+| result[3:0], valid, over | out | first code whose trip exceeds the headroom, result ready, headroom above the code-15 trip; they mean something only while harvest is high |
+| busy | out | search running |
+
+## Using it
+
+You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys (with read_slang), Tcl, and `signoff`, the project's sign-off command. The kit is taken from `$PDK_ROOT` (default /opt/pdk) with `PDK=sky130A`.
+
+| Command | What it does |
+| --- | --- |
+| `make test` | builds the logic, runs the unit tests of the bench library and the logic, then `signoff run` on every configuration in signoff/ |
+| `make run` | the whole circuit with its search logic at the typical corner (the system bench) |
+| `signoff sim signoff/haztrip.toml BENCH --corner tt` | one bench at one corner while you work |
+
+`make test` is the test command that CI runs (`.ci/run`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which CI prints before and after its run.
+
+## Benches
+
+| Bench | What it runs | Figures |
+| --- | --- | --- |
+| trip | comparator and latch, trim word 32, the 16 trips | step_min_mv, step_max_mv, trip_code0_mv … trip_code15_mv, transient_s |
+| trimrange | the code-8 trip at all 64 trim words | span_down_mv, span_up_mv, step_max_mv |
+| trim | trim word searched at code 8 (nearer of the two bracketing words, target 100 mV), then the 16 trips, 8 mismatch samples | error_max_mv, trim_word |
+| untrimmed | the 16 trips at word 32, 8 mismatch samples at typical | error_max_mv |
+| decision | decisions 5 mV either side of the comparator's own trip, each after one 50 mV on the other side | t_decide_ns |
+| schmitt | Schmitt detector and level shifter, V_EH ramp 0 V to V_STORE and back, ls_en strobed | trip_rise_v, trip_fall_v, flag_errors, i_veh_max_na |
+| current | the analog top at 1 kHz decisions, headroom 95 mV | i_store_avg_na |
+| system | trim search, then the whole circuit with haztrip_search in d_cosim over six scenarios | code_error, trim_word |
+
+Trips are found by successive approximation of the headroom to 0.2 mV, each window seeded from the neighbouring trip. Every probe is a fresh transient of two clock periods, and only the second decision is read.
+
+## Status
+
+The figures below are from the schematics (junction areas and estimated wire loads, nothing extracted). The run named `haztrip` is `signoff run signoff/haztrip.toml` on the committed design. The system figures come from `signoff sim signoff/haztrip.toml system` runs (`haztrip.sim.system`) made after the ground of the logic drivers in the system bench was fixed, on the same circuits. Mismatch rows use 8 fixed-seed samples.
+
+| Row | Limit | tt | slow | fast | Run | State |
+| --- | --- | --- | --- | --- | --- | --- |
+| trip_step_min | 5 mV min | 8.0 | 6.5 | 5.4 | haztrip | met |
+| trip_step_max | 15 mV max | 15.1 | 14.3 | 16.4 | haztrip | open |
+| trip_error_trimmed | 20 mV max | 20.9 | 17.4 | 29.2 | haztrip | open |
+| trip_error_untrimmed (stretch) | 30 mV max | 65.3 | | | haztrip | missed, gates nothing |
+| trim_span_down | 40 mV min | 49.7 | 37.5 | 64.6 | haztrip | open |
+| trim_span_up | 40 mV min | 53.6 | 42.6 | 72.9 | haztrip | met |
+| trim_step | 5 mV max | 6.9 | 3.5 | 9.1 | haztrip | open |
+| schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip | met |
+| schmitt_flag | 0 points | 0 | 0 | 0 | haztrip | met |
+| decision_time | 1000 ns max, slow | | not measured | | haztrip | open |
+| supply_current | 60 nA max, tt | 18.2 | | | haztrip | met |
+| function_typical | 0 codes, tt | 1 | | | haztrip.sim.system | open |
+| function | 2 codes max | 1 | 1 | 2 | haztrip.sim.system | met |
+| model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
+
+Trip points at trim word 32 (mV, run `haztrip`, trip bench, schematic):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -17.1 | -2.0 | 10.5 | 22.5 | 33.6 | 44.9 | 53.8 | 64.8 | 74.9 | 85.8 | 96.2 | 106.5 | 117.3 | 125.3 | 137.9 | 148.1 |
+| slow | -11.0 | 1.0 | 12.2 | 26.5 | 33.0 | 43.3 | 53.4 | 63.0 | 70.1 | 79.6 | 88.7 | 97.8 | 110.3 | 119.4 | 128.2 | 136.5 |
+| fast | -32.6 | -18.1 | -3.2 | 2.3 | 16.3 | 29.7 | 43.3 | 56.1 | 66.6 | 79.0 | 91.3 | 107.6 | 115.6 | 126.9 | 138.5 | 153.9 |
+
+At word 32 the whole curve sits about 25 mV below its target, and the trim search moves it back (the trim word found at typical is 14). One comparator transient of two 1 us clock periods takes about 1.3 s (transient_s of the trip bench at all three corners), and a trip search needs 7 to 10 of them. The whole `signoff run` took about 24 minutes of wall time on 8 cores, and the CI run takes about as long.
+
+Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in doc/design_notes.rst, and the design review of the plan is in doc/design_review.rst.
