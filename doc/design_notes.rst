@@ -24,6 +24,19 @@ Weak drive of the partner switches
 Remaining behaviour of the source-switched array
    In static sweeps with the clock held high the code steps are equal to within 0.5 mV, but the clocked decision still weights the code bits unevenly by a few millivolts and the first steps are larger than the last. The unit switches, their drivers and the off units all take part in the first nanosecond of the decision. A gate-switched array with no device in series with the units gave a straight static curve, but with a tail strong enough for a 10 mV step its clocked decisions were no longer monotonic, and with a weak tail the units run in weak inversion, where a 150 mV span needs a width ratio near 70 and the curve bends. The next revision of the comparator takes this up together with the overdrive-stabilised tail.
 
+Attempts at the exact code at typical
+   function_typical is still missed by one code (run haztrip.sim.system, schematic). Three arrays were tried, each with its trip curve found by single-code trip searches at typical:
+
+   1. Native units with a wide tail. The drains took the channel charge of the units at the clock edge and the decision was not monotonic in the headroom.
+   2. Low-threshold units with source switches, the array kept here, with tails of 17 to 34 um and complement drivers from minimum size to W = 4 um (NMOS) and 8 um (PMOS). The best curve is monotonic but its first steps are 11 to 17 mV and its last near 10 mV, so after the trim at code 8 the trips of code 0 and code 4 fall about 2 mV below the 10 mV and 55 mV scenarios.
+   3. Gate-switched units with no device in series. The static curve was straight to within 1 mV, but with a tail strong enough for 10 mV steps the clocked decisions were no longer monotonic, and with a weak tail the step fell to 2 to 8 mV with a bending curve.
+
+Mid-scale offset below target
+   At trim word 32 the code-8 trip is 75 mV at typical and 70 mV at slow instead of 100 mV, so the trim search ends between words 0 and 16 and some slow samples reach word 0. From static sweeps with the clock held high, about 10 um more sense base would centre it, which has not been simulated clocked yet.
+
+Logic drivers without a ground in the system bench
+   The kit buffers between the co-simulated search and the code pins had their ground on a node named vss that nothing else connected, so the code pins never fell and every search ended at code 0 or at code 15 (13 codes of error). The bench now ties those buffers to ground.
+
 Schmitt detector and level shifter
 ----------------------------------
 

@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 1
      - Step drift with the input overdrive. With standard input devices and a switched tail the step moves by about -27% at slow (ss, 1.62 V, 0 C) and +25% at fast (ff, 1.98 V, 70 C), so after a trim at code 8 code 0 keeps about 20 mV of error and the first step at fast exceeds 15 mV.
      - high
-     - Native input units (nfet_03v3_nvt), whose threshold is near zero, so the overdrive is mostly V_STORE. Each unit has its own source switch and the tail is wide enough to pull the common-source node down early. The drift budget is +-15% of typical.
+     - Native input units (nfet_03v3_nvt) were tried first and dropped, because their channel charge at the clock edge decided the comparison (see the design notes). The units are low-threshold (nfet_01v8_lvt, L = 2 um), each with its own source switch, and the tail is wide enough to pull the common source to about 0.5 V. The mean step over the 16 codes is 11.0 mV at typical, 9.8 mV at slow and 12.4 mV at fast (run haztrip, schematic), within the +-15% budget, but trip_step_max is still missed at typical and fast.
      - trip bench prints every trip and both step extremes at every corner; trim and system benches
    * - 2
      - Bow of a binary code. Sized for 20 and 170 mV, code 8 lands 6 to 10 mV high, so a trim at code 8 drags code 0 to 11 to 14 mV and a 15 mV scenario returns code 1.

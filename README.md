@@ -120,4 +120,4 @@ Trip points at trim word 32 (mV, run `haztrip`, trip bench, schematic):
 
 At word 32 the whole curve sits about 25 mV below its target, and the trim search moves it back (the trim word found at typical is 14). One comparator transient of two 1 us clock periods takes about 1.3 s (transient_s of the trip bench at all three corners), and a trip search needs 7 to 10 of them. The whole `signoff run` took about 24 minutes of wall time on 8 cores, and the CI run takes about as long.
 
-Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in doc/design_notes.rst, and the design review of the plan is in doc/design_review.rst.
+Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review of the plan.
