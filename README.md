@@ -118,6 +118,6 @@ Trip points at trim word 32 (mV, run `haztrip`, trip bench, schematic):
 | slow | -11.0 | 1.0 | 12.2 | 26.5 | 33.0 | 43.3 | 53.4 | 63.0 | 70.1 | 79.6 | 88.7 | 97.8 | 110.3 | 119.4 | 128.2 | 136.5 |
 | fast | -32.6 | -18.1 | -3.2 | 2.3 | 16.3 | 29.7 | 43.3 | 56.1 | 66.6 | 79.0 | 91.3 | 107.6 | 115.6 | 126.9 | 138.5 | 153.9 |
 
-At word 32 the whole curve sits about 25 mV below its target, and the trim search moves it back (the trim word found at typical is 14). One comparator transient of two 1 us clock periods takes about 1.3 s (transient_s of the trip bench at all three corners), and a trip search needs 7 to 10 of them. The whole `signoff run` took about 24 minutes of wall time on 8 cores, and the CI run takes about as long.
+At word 32 the whole curve sits about 25 mV below its target, and the trim search moves it back (the trim word found at typical is 14). One comparator transient of two 1 us clock periods takes about 1.3 s (transient_s of the trip bench at all three corners), and a trip search needs 7 to 10 of them. The whole `signoff run` took about 24 minutes of wall time on 8 cores, and the CI run on a clean clone took 1412 s.
 
 Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review of the plan.
