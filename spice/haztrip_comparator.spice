@@ -56,8 +56,8 @@ xsense_base17 ds veh cs vstore vss haztrip_comparator_base
 xsense_base18 ds veh cs vstore vss haztrip_comparator_base
 
 * reference base, 114 um, gates on V_STORE
-* The sense side is the wider, so the trip sits at a positive headroom; the
-* difference sets code 0 near 20 mV with trim word 32.
+* The sense side is the wider, so the trips sit at positive headrooms once
+* trimmed. At word 32 this difference leaves code 8 near 75 mV, about 25 mV low.
 xref_base0 dr vstore cs vstore vss haztrip_comparator_base
 xref_base1 dr vstore cs vstore vss haztrip_comparator_base
 xref_base2 dr vstore cs vstore vss haztrip_comparator_base
