@@ -44,7 +44,7 @@ proc scenario {name eh word vvp} {
         "xstart start_src 0 0 vstore vstore start sky130_fd_sc_hd__buf_2" \
         "" \
         "xmonitor vstore veh 0 clk code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 ls_en above eh_ok haztrip" \
-        [cosim::deck $vvp $vdd {vss 0}] \
+        [cosim::deck $vvp $vdd] \
         ".end"]
     set path [file join $folder $name.sp]
     set file [open $path w]

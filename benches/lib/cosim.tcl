@@ -6,7 +6,7 @@ namespace eval cosim {
     # Node names on the analog side, lists bit 0 first
     variable default_nodes {
         clk clk rst_n rst_n start start force 0 code_in {0 0 0 0}
-        above above eh_ok eh_ok vstore vstore vss vss
+        above above eh_ok eh_ok vstore vstore vss 0
         code {code0 code1 code2 code3} ls_en ls_en
     }
 
