@@ -21,6 +21,7 @@ proc scenario {name eh word vvp} {
     set folder [fixture::setting SIGNOFF_DIR]
     set period 10e-6
     set half [expr {$period / 2.0}]
+    set stop 230e-6
     lassign $eh kind value
     set level [expr {$kind eq "headroom" ? $vdd - $value : $value}]
 
@@ -28,13 +29,17 @@ proc scenario {name eh word vvp} {
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend trims [expr {($word >> $bit) & 1 ? $vdd : 0}]
     }
+    set edges {}
+    for {set edge $half} {$edge < $stop} {set edge [expr {$edge + $period}]} {
+        lappend edges $edge
+    }
     set lines [list \
         "Haztrip whole circuit, scenario $name" \
         ".include [fixture::setting SIGNOFF_HEADER]" \
         ".include [fixture::setting SIGNOFF_NETLIST]" \
         ".include [file join $cosim::root spice haztrip.spice]" \
         "" \
-        {*}[fixture::supplies "dc $level" "pulse(0 $vdd $half 100p 100p $half $period)"] \
+        {*}[fixture::supplies "dc $level" "pulse(0 $vdd $half 100p 100p $half $period)" $edges] \
         {*}[fixture::pins {trim0 trim1 trim2 trim3 trim4 trim5} $trims] \
         "" \
         "* reset, then one start pulse" \
@@ -53,7 +58,7 @@ proc scenario {name eh word vvp} {
 
     ngspice::start $path [file join $folder $name.log]
     ngspice::command "save [join [cosim::saves]] v(vstore) v(veh)"
-    set output [ngspice::command "tran 20n 230u"]
+    set output [ngspice::command "tran 20n $stop"]
     foreach command [cosim::readout] {
         lappend output {*}[ngspice::command $command]
     }

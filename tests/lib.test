@@ -8,6 +8,7 @@ set lib [file join $here .. benches lib]
 source [file join $lib search.tcl]
 source [file join $lib figures.tcl]
 source [file join $lib ngspice.tcl]
+source [file join $lib fixture.tcl]
 
 # Read a curve of trips in mV from a case file
 proc read_case {name} {
@@ -186,6 +187,38 @@ test code-error-unfinished "a search still busy counts 16" -body {
 test code-error-garbled "an answer without its flags fails" -body {
     figures::code_error {result 4 valid 1} 4 0 1
 } -returnCodes error -match glob -result "answer has no over*"
+
+# time-step guide
+proc guide_corners {lines} {
+    foreach line $lines {
+        if {[regexp {^vstep_guide step_guide 0 pwl\((.*)\)$} $line -> corners]} {
+            return $corners
+        }
+    }
+    error "no guide source"
+}
+
+test guide-known "corners every 0.5 ns after each edge, levels alternating" -body {
+    set corners [guide_corners [fixture::step_guide {1.5e-6 0.5e-6}]]
+    set times [lmap {time level} $corners {set time}]
+    set levels [lmap {time level} $corners {set level}]
+    list [llength $times] [format %.4e [lindex $times 1]] [format %.4e [lindex $times 2]] \
+        [format %.4e [lindex $times 25]] [format %.4e [lindex $times 26]] [lrange $levels 0 3]
+} -result {51 5.0000e-07 5.0050e-07 5.1200e-07 1.5000e-06 {0 1 0 1}}
+
+test guide-overlap "close edges give one rising run of corners" -body {
+    set corners [guide_corners [fixture::step_guide {1e-6 1.004e-6}]]
+    set times [lmap {time level} $corners {set time}]
+    list [llength $times] [expr {$times eq [lsort -real -unique $times]}]
+} -result {34 1}
+
+test guide-empty "no clock edge fails" -body {
+    fixture::step_guide {}
+} -returnCodes error -match glob -result "*at least one clock edge*"
+
+test guide-garbled "an edge that is not a number fails" -body {
+    fixture::step_guide {1e-6 x}
+} -returnCodes error -match glob -result "*positive numbers*"
 
 # measures through a live ngspice
 test measure-known "a measure of an RC step reads 1 - e^-1" -setup {

@@ -17,10 +17,48 @@ proc fixture::setting {name} {
     return $::env($name)
 }
 
+# Time-step guide: PWL corners every 0.5 ns for 12 ns after each rising clock edge
+# Bound the step through every decision. With the 5 to 20 ns steps that the
+# runs take elsewhere, the trapezoidal rule holds the regenerating latch near
+# its metastable point for hundreds of nanoseconds and can flip the answer.
+proc fixture::step_guide {edges {spacing 0.5e-9} {count 25}} {
+    if {[llength $edges] == 0} {
+        error "a step guide needs at least one clock edge"
+    }
+    foreach edge $edges {
+        if {![string is double -strict $edge] || $edge <= 0} {
+            error "clock edges must be positive numbers: '$edges'"
+        }
+    }
+    set corners {0 0}
+    set level 0
+    set last 0.0
+    foreach edge [lsort -real -unique $edges] {
+        for {set k 0} {$k < $count} {incr k} {
+            set time [expr {$edge + $k * $spacing}]
+            if {$time <= $last} {
+                continue
+            }
+            set level [expr {1 - $level}]
+            lappend corners [format %.6e $time] $level
+            set last $time
+        }
+    }
+    return [list \
+        "" \
+        "* time-step guide, an open node" \
+        "vstep_guide step_guide 0 pwl([join $corners])" \
+        "rstep_guide step_guide 0 1meg"]
+}
+
 # Supplies through their source impedances and the clock through a kit cell
-proc fixture::supplies {eh_wave clock_wave} {
+proc fixture::supplies {eh_wave clock_wave {edges {}}} {
     variable vdd
     set vdd [setting SIGNOFF_VDD]
+    set guide {}
+    if {[llength $edges] > 0} {
+        set guide [step_guide $edges]
+    }
     return [list \
         "* supplies through their source impedances" \
         "vstore_src store_src 0 dc $vdd" \
@@ -32,7 +70,8 @@ proc fixture::supplies {eh_wave clock_wave} {
         "" \
         "* clock through a kit cell" \
         "vclk clk_src 0 $clock_wave" \
-        "xclk clk_src 0 0 vstore vstore clk sky130_fd_sc_hd__buf_2"]
+        "xclk clk_src 0 0 vstore vstore clk sky130_fd_sc_hd__buf_2" \
+        {*}$guide]
 }
 
 # Pins held by DC sources through kit cells, each moved later with alter
@@ -45,8 +84,8 @@ proc fixture::pins {names values} {
 }
 
 # The comparator and latch with their drivers and load
-# Every code and trim pin starts low.
-proc fixture::deck {path period {eh_wave ""} {clock_wave ""}} {
+# Every code and trim pin starts low. A given clock wave comes with its rising edges.
+proc fixture::deck {path period {eh_wave ""} {clock_wave ""} {edges {}}} {
     variable vdd
     set vdd [setting SIGNOFF_VDD]
     set half [expr {$period / 2.0}]
@@ -55,6 +94,7 @@ proc fixture::deck {path period {eh_wave ""} {clock_wave ""}} {
     }
     if {$clock_wave eq ""} {
         set clock_wave "pulse(0 $vdd $half 100p 100p $half $period)"
+        set edges [list $half [expr {$half + $period}]]
     }
     set names {code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5}
     set lines [list \
@@ -62,7 +102,7 @@ proc fixture::deck {path period {eh_wave ""} {clock_wave ""}} {
         ".include [setting SIGNOFF_HEADER]" \
         ".include [setting SIGNOFF_NETLIST]" \
         "" \
-        {*}[supplies $eh_wave $clock_wave] \
+        {*}[supplies $eh_wave $clock_wave $edges] \
         {*}[pins $names [lrepeat 10 0]] \
         "" \
         "* comparator, latch and load" \
@@ -76,12 +116,12 @@ proc fixture::deck {path period {eh_wave ""} {clock_wave ""}} {
 }
 
 # Start ngspice on a fresh fixture in the run folder
-proc fixture::start {{clock_period 1e-6} {name fixture} {eh_wave ""} {clock_wave ""}} {
+proc fixture::start {{clock_period 1e-6} {name fixture} {eh_wave ""} {clock_wave ""} {edges {}}} {
     variable period
     set period $clock_period
     set folder [setting SIGNOFF_DIR]
     set path [file join $folder $name.sp]
-    deck $path $period $eh_wave $clock_wave
+    deck $path $period $eh_wave $clock_wave $edges
     ngspice::start $path [file join $folder $name.log]
     ngspice::command "save v(above) v(vstore) v(veh) v(clk)"
 }
