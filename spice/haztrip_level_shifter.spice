@@ -17,7 +17,7 @@ xset_mirror state mirror vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29
 * clear branch, mirrored onto the set mirror gate
 * The cut device sits below the diode, so once state is low the diode lets its gate float
 * up and the release mirror turns off.
-xclear_input release_low in_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as the set input
+xclear_input release_low in_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low threshold for a 0.4 V input, short for a fast clear since its leakage only reaches the release diode
 xclear_cut release state_b release_low vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ only carries the input current
 xclear_diode release release vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as the set diode
 xclear_release mirror release vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ full copy, lifts the set mirror gate quickly
