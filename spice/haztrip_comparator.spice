@@ -1,131 +1,121 @@
 * Haztrip comparator
-*
-* StrongARM comparator whose offset is the headroom trip. Sense-side input
-* units take V_EH on their gates and reference-side units V_STORE; each unit
-* has its own source switch, so the code and trim words set the conducting
-* widths. Code unit k adds one unit to the sense side and, through its partner
-* of three units that conducts while the bit is low, takes three from the
-* reference side: a code step is four units of difference, near 10 mV.
 
-* Input unit: 1 um, L = 2 um, in series with its own source switch
-* L = 2 um keeps the channel charge that forms at the clock edge small next to
-* the integrated charge, and the switch at twice the width never limits the unit.
+* input unit
 .subckt haztrip_comparator_unit d g cs en vss
-xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long, so the channel charge formed at the clock edge stays small next to the integrated charge
+xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the unit width, never limits the unit current
 .ends haztrip_comparator_unit
 
-* Partner: three units drawn as one device, switch scaled alike
-* Three times the code unit keeps the trip curve straight: with equal partners
-* the clocked decision weighs the low bits more and the curve bows (design
-* notes, comparator).
+* partner of a code unit, three units as one device
 .subckt haztrip_comparator_partner d g cs en vss
-xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ three units keep the trip curve straight, equal partners bow it
+xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with the unit
 .ends haztrip_comparator_partner
 
-* Base unit: eight units drawn as one device, switch scaled alike
+* base unit, eight units as one device
 .subckt haztrip_comparator_base d g cs en vss
 xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ always on, matches the delay of the code switches
 .ends haztrip_comparator_base
 
-* Trim unit: 0.62 um on the reference side, about a sixth of a code step
+* trim unit
 .subckt haztrip_comparator_trim d g cs en vss
-xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=0.62 l=2 as=0.1798 ad=0.1798 ps=1.82 pd=1.82
-xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 as=0.3596 ad=0.3596 ps=3.06 pd=3.06
+xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=0.62 l=2 as=0.1798 ad=0.1798 ps=1.82 pd=1.82 $ on the reference side, about a sixth of a code step
+xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 as=0.3596 ad=0.3596 ps=3.06 pd=3.06 $ scaled with the unit
 .ends haztrip_comparator_trim
 
 .subckt haztrip_comparator vstore vss veh clk code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 outp outn
 
-* Switch-line drivers, powered from V_STORE
-* The falling common source kicks every switch gate through its overlap
-* capacitance at the clock edge. Each line is driven from inside the block by
-* a driver whose width is a third of the switch width on its line, so every
-* line sags by the same fraction and the trips do not depend on the cells that
-* drive the pins (design notes, comparator).
-*
-* base lines, held high: 390 um and 246 um of switches
-xbase_sense_up sense_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=130 l=0.15 as=37.7 ad=37.7 ps=260.6 pd=260.6
-xbase_ref_up ref_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=82 l=0.15 as=23.78 ad=23.78 ps=164.6 pd=164.6
+* Drive every switch line from V_STORE inside the block. The falling common
+* source kicks the switch gates at the clock edge, and a driver a third as wide
+* as the switches on its line makes every line sag by the same fraction,
+* whatever cell drives the pin.
 
-* code bits: a minimum input inverter gives the complement, a second one the
-* copy; the sense line follows the pin, the partner line its complement.
-* Sense lines carry 2, 4, 8 and 16 um of switches, partner lines 6, 12, 24 and 48 um.
-* bit 0
-xcode0_in_up code0_n code0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* base lines, always on
+xbase_sense_up sense_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=130 l=0.15 as=37.7 ad=37.7 ps=260.6 pd=260.6 $ 390 um of switches
+xbase_ref_up ref_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=82 l=0.15 as=23.78 ad=23.78 ps=164.6 pd=164.6 $ 246 um of switches
+
+* code bit 0
+xcode0_in_up code0_n code0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xcode0_in_down code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode0_copy_up code0_p code0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xcode0_copy_up code0_p code0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
 xcode0_copy_down code0_p code0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode0_sense_up code0_sense code0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xcode0_sense_up code0_sense code0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92 $ 2 um of switches
 xcode0_sense_down code0_sense code0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode0_ref_up code0_ref code0_p vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcode0_ref_up code0_ref code0_p vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 6 um of switches, on while the bit is low
 xcode0_ref_down code0_ref code0_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* bit 1
-xcode1_in_up code1_n code1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* code bit 1
+xcode1_in_up code1_n code1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xcode1_in_down code1_n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode1_copy_up code1_p code1_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xcode1_copy_up code1_p code1_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
 xcode1_copy_down code1_p code1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode1_sense_up code1_sense code1_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.33 l=0.15 as=0.3857 ad=0.3857 ps=3.24 pd=3.24
+xcode1_sense_up code1_sense code1_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.33 l=0.15 as=0.3857 ad=0.3857 ps=3.24 pd=3.24 $ 4 um of switches
 xcode1_sense_down code1_sense code1_n vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcode1_ref_up code1_ref code1_p vstore vstore sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcode1_ref_up code1_ref code1_p vstore vstore sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 um of switches, on while the bit is low
 xcode1_ref_down code1_ref code1_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* bit 2
-xcode2_in_up code2_n code2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* code bit 2
+xcode2_in_up code2_n code2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xcode2_in_down code2_n code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode2_copy_up code2_p code2_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xcode2_copy_up code2_p code2_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
 xcode2_copy_down code2_p code2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode2_sense_up code2_sense code2_n vstore vstore sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 as=0.7743 ad=0.7743 ps=5.92 pd=5.92
+xcode2_sense_up code2_sense code2_n vstore vstore sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 as=0.7743 ad=0.7743 ps=5.92 pd=5.92 $ 8 um of switches
 xcode2_sense_down code2_sense code2_n vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 as=0.3857 ad=0.3857 ps=3.24 pd=3.24
-xcode2_ref_up code2_ref code2_p vstore vstore sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xcode2_ref_up code2_ref code2_p vstore vstore sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 24 um of switches, on while the bit is low
 xcode2_ref_down code2_ref code2_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* bit 3
-xcode3_in_up code3_n code3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* code bit 3
+xcode3_in_up code3_n code3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xcode3_in_down code3_n code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode3_copy_up code3_p code3_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xcode3_copy_up code3_p code3_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
 xcode3_copy_down code3_p code3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode3_sense_up code3_sense code3_n vstore vstore sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 as=1.546 ad=1.546 ps=11.24 pd=11.24
+xcode3_sense_up code3_sense code3_n vstore vstore sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 as=1.546 ad=1.546 ps=11.24 pd=11.24 $ 16 um of switches
 xcode3_sense_down code3_sense code3_n vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.15 as=0.7743 ad=0.7743 ps=5.92 pd=5.92
-xcode3_ref_up code3_ref code3_p vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xcode3_ref_up code3_ref code3_p vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 48 um of switches, on while the bit is low
 xcode3_ref_down code3_ref code3_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* trim bits: a minimum input inverter, then a line driver; lines carry
-* 1.24 um of switches a unit
-* bit 0
-xtrim0_in_up trim0_n trim0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* trim bit 0
+xtrim0_in_up trim0_n trim0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim0_in_down trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim0_line_up trim0_on trim0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrim0_line_up trim0_on trim0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 1.24 um of switches
 xtrim0_line_down trim0_on trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 1
-xtrim1_in_up trim1_n trim1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* trim bit 1
+xtrim1_in_up trim1_n trim1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim1_in_down trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim1_line_up trim1_on trim1_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.83 l=0.15 as=0.2407 ad=0.2407 ps=2.24 pd=2.24
+xtrim1_line_up trim1_on trim1_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.83 l=0.15 as=0.2407 ad=0.2407 ps=2.24 pd=2.24 $ 2.48 um of switches
 xtrim1_line_down trim1_on trim1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* bit 2
-xtrim2_in_up trim2_n trim2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* trim bit 2
+xtrim2_in_up trim2_n trim2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim2_in_down trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim2_line_up trim2_on trim2_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 as=0.4785 ad=0.4785 ps=3.88 pd=3.88
+xtrim2_line_up trim2_on trim2_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 $ 4.96 um of switches
 xtrim2_line_down trim2_on trim2_n vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 as=0.2378 ad=0.2378 ps=2.22 pd=2.22
-* bit 3
-xtrim3_in_up trim3_n trim3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* trim bit 3
+xtrim3_in_up trim3_n trim3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim3_in_down trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim3_line_up trim3_on trim3_n vstore vstore sky130_fd_pr__pfet_01v8 w=3.31 l=0.15 as=0.9599 ad=0.9599 ps=7.2 pd=7.2
+xtrim3_line_up trim3_on trim3_n vstore vstore sky130_fd_pr__pfet_01v8 w=3.31 l=0.15 as=0.9599 ad=0.9599 ps=7.2 pd=7.2 $ 9.92 um of switches
 xtrim3_line_down trim3_on trim3_n vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.15 as=0.4814 ad=0.4814 ps=3.9 pd=3.9
-* bit 4
-xtrim4_in_up trim4_n trim4 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* trim bit 4
+xtrim4_in_up trim4_n trim4 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim4_in_down trim4_n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim4_line_up trim4_on trim4_n vstore vstore sky130_fd_pr__pfet_01v8 w=6.61 l=0.15 as=1.917 ad=1.917 ps=13.8 pd=13.8
+xtrim4_line_up trim4_on trim4_n vstore vstore sky130_fd_pr__pfet_01v8 w=6.61 l=0.15 as=1.917 ad=1.917 ps=13.8 pd=13.8 $ 19.84 um of switches
 xtrim4_line_down trim4_on trim4_n vss vss sky130_fd_pr__nfet_01v8 w=3.31 l=0.15 as=0.9599 ad=0.9599 ps=7.2 pd=7.2
-* bit 5
-xtrim5_in_up trim5_n trim5 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* trim bit 5
+xtrim5_in_up trim5_n trim5 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim5_in_down trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim5_line_up trim5_on trim5_n vstore vstore sky130_fd_pr__pfet_01v8 w=13.23 l=0.15 as=3.837 ad=3.837 ps=27.04 pd=27.04
+xtrim5_line_up trim5_on trim5_n vstore vstore sky130_fd_pr__pfet_01v8 w=13.23 l=0.15 as=3.837 ad=3.837 ps=27.04 pd=27.04 $ 39.68 um of switches
 xtrim5_line_down trim5_on trim5_n vss vss sky130_fd_pr__nfet_01v8 w=6.62 l=0.15 as=1.92 ad=1.92 ps=13.82 pd=13.82
 
-* sense base, 195 um, gates on V_EH: 24 base units and 3 units
-* The total width sets the mean step near 10 mV, and the 195 um against the
-* 123 um reference base puts code 8 near 100 mV at trim word 32 at typical,
-* in the middle of the trim span.
+* Size the sense base at 195 um against the 123 um reference base. The total
+* width sets the mean step near 10 mV, and the difference puts code 8 near
+* 100 mV at trim word 32 at typical, in the middle of the trim span.
+
+* sense base, gates on V_EH
 xsense_base0 ds veh cs sense_on vss haztrip_comparator_base
 xsense_base1 ds veh cs sense_on vss haztrip_comparator_base
 xsense_base2 ds veh cs sense_on vss haztrip_comparator_base
@@ -154,7 +144,7 @@ xsense_base_unit0 ds veh cs sense_on vss haztrip_comparator_unit
 xsense_base_unit1 ds veh cs sense_on vss haztrip_comparator_unit
 xsense_base_unit2 ds veh cs sense_on vss haztrip_comparator_unit
 
-* reference base, 123 um, gates on V_STORE: 15 base units and 3 units
+* reference base, gates on V_STORE
 xref_base0 dr vstore cs ref_on vss haztrip_comparator_base
 xref_base1 dr vstore cs ref_on vss haztrip_comparator_base
 xref_base2 dr vstore cs ref_on vss haztrip_comparator_base
@@ -174,7 +164,7 @@ xref_base_unit0 dr vstore cs ref_on vss haztrip_comparator_unit
 xref_base_unit1 dr vstore cs ref_on vss haztrip_comparator_unit
 xref_base_unit2 dr vstore cs ref_on vss haztrip_comparator_unit
 
-* code units on the sense side, each with a partner on the reference side
+* code units and their partners
 xsense_code0_0 ds veh cs code0_sense vss haztrip_comparator_unit
 xref_code0_0 dr vstore cs code0_ref vss haztrip_comparator_partner
 xsense_code1_0 ds veh cs code1_sense vss haztrip_comparator_unit
@@ -206,7 +196,7 @@ xref_code3_6 dr vstore cs code3_ref vss haztrip_comparator_partner
 xsense_code3_7 ds veh cs code3_sense vss haztrip_comparator_unit
 xref_code3_7 dr vstore cs code3_ref vss haztrip_comparator_partner
 
-* trim units on the reference side, binary 1 to 32
+* trim units, binary 1 to 32
 xtrim0_0 dr vstore cs trim0_on vss haztrip_comparator_trim
 xtrim1_0 dr vstore cs trim1_on vss haztrip_comparator_trim
 xtrim1_1 dr vstore cs trim1_on vss haztrip_comparator_trim
@@ -271,21 +261,16 @@ xtrim5_29 dr vstore cs trim5_on vss haztrip_comparator_trim
 xtrim5_30 dr vstore cs trim5_on vss haztrip_comparator_trim
 xtrim5_31 dr vstore cs trim5_on vss haztrip_comparator_trim
 
-* drain-capacitance dummies, switched off
-* The sense side holds 195 + 15 = 210 um of input devices and the reference
-* side 123 + 45 + 39.06 = 207.06 um, so the reference side takes 2.94 um more.
-xref_dummy dr vstore ref_dummy vss sky130_fd_pr__nfet_01v8_lvt w=2.94 l=2 as=0.8526 ad=0.8526 ps=6.46 pd=6.46
+* drain-capacitance dummy, switched off
+* The sense side holds 210 um of input devices and the reference side 207.06 um.
+xref_dummy dr vstore ref_dummy vss sky130_fd_pr__nfet_01v8_lvt w=2.94 l=2 as=0.8526 ad=0.8526 ps=6.46 pd=6.46 $ makes up the difference
 xref_dummy_switch ref_dummy vss cs vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 as=1.705 ad=1.705 ps=12.34 pd=12.34
 
 * tail
-* Strong, so the common source falls fast and the input overdrive follows
-* V_STORE more than the tail.
-xtail cs clk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xtail cs clk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ strong, so the common source falls to about 0.5 V and the overdrive follows V_STORE
 
-* integration capacitors, MOS, 1.4 pF a side
-* Each input array discharges its drain over about a nanosecond, so the
-* decision follows the currents and not the charge injected at the clock edge.
-xcap_ds0 vss ds vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* integration capacitors, 1.4 pF a side
+xcap_ds0 vss ds vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ slows the drains, so the integrated currents outweigh the charge injected at the edge
 xcap_ds1 vss ds vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58 pd=14.58
 xcap_ds2 vss ds vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58 pd=14.58
 xcap_ds3 vss ds vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58 pd=14.58
@@ -295,10 +280,7 @@ xcap_dr2 vss dr vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58
 xcap_dr3 vss dr vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58 pd=14.58
 
 * cross-coupled latch
-* 2/0.3 rather than minimum: four times the gate area of a minimum pair for
-* less threshold mismatch in the offset, and the longer channel lets the
-* integration phase set the decision before the latch regenerates.
-xlatch_np outp outn ds vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlatch_np outp outn ds vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four times the gate area of a 1/0.15 pair, for less threshold mismatch
 xlatch_nn outn outp dr vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlatch_pp outp outn vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlatch_pn outn outp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
