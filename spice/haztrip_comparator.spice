@@ -20,8 +20,8 @@ xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58
 
 * trim unit
 .subckt haztrip_comparator_trim d g cs en vss
-xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=0.62 l=2 as=0.1798 ad=0.1798 ps=1.82 pd=1.82 $ on the reference side, about a sixth of a code step
-xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 as=0.3596 ad=0.3596 ps=3.06 pd=3.06 $ scaled with the unit
+xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ on the reference side, wide enough for 40 mV of span either side at slow
+xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ scaled with the unit
 .ends haztrip_comparator_trim
 
 .subckt haztrip_comparator vstore vss veh clk code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 outp outn
@@ -33,7 +33,7 @@ xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 as=0.3596 ad=0.3596 ps
 
 * base lines, always on
 xbase_sense_up sense_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=130 l=0.15 as=37.7 ad=37.7 ps=260.6 pd=260.6 $ 390 um of switches
-xbase_ref_up ref_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=82 l=0.15 as=23.78 ad=23.78 ps=164.6 pd=164.6 $ 246 um of switches
+xbase_ref_up ref_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=77.3 l=0.15 as=22.42 ad=22.42 ps=155.2 pd=155.2 $ 232 um of switches
 
 * code bit 0
 xcode0_in_up code0_n code0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
@@ -78,40 +78,40 @@ xcode3_ref_down code3_ref code3_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=
 * trim bit 0
 xtrim0_in_up trim0_n trim0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim0_in_down trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim0_line_up trim0_on trim0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 1.24 um of switches
+xtrim0_line_up trim0_on trim0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.56 l=0.15 as=0.1624 ad=0.1624 ps=1.7 pd=1.7 $ 1.68 um of switches
 xtrim0_line_down trim0_on trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trim bit 1
 xtrim1_in_up trim1_n trim1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim1_in_down trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim1_line_up trim1_on trim1_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.83 l=0.15 as=0.2407 ad=0.2407 ps=2.24 pd=2.24 $ 2.48 um of switches
-xtrim1_line_down trim1_on trim1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrim1_line_up trim1_on trim1_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ 3.36 um of switches
+xtrim1_line_down trim1_on trim1_n vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 as=0.1624 ad=0.1624 ps=1.7 pd=1.7
 
 * trim bit 2
 xtrim2_in_up trim2_n trim2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim2_in_down trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim2_line_up trim2_on trim2_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 $ 4.96 um of switches
-xtrim2_line_down trim2_on trim2_n vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 as=0.2378 ad=0.2378 ps=2.22 pd=2.22
+xtrim2_line_up trim2_on trim2_n vstore vstore sky130_fd_pr__pfet_01v8 w=2.24 l=0.15 as=0.6496 ad=0.6496 ps=5.06 pd=5.06 $ 6.72 um of switches
+xtrim2_line_down trim2_on trim2_n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 as=0.3248 ad=0.3248 ps=2.82 pd=2.82
 
 * trim bit 3
 xtrim3_in_up trim3_n trim3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim3_in_down trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim3_line_up trim3_on trim3_n vstore vstore sky130_fd_pr__pfet_01v8 w=3.31 l=0.15 as=0.9599 ad=0.9599 ps=7.2 pd=7.2 $ 9.92 um of switches
-xtrim3_line_down trim3_on trim3_n vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.15 as=0.4814 ad=0.4814 ps=3.9 pd=3.9
+xtrim3_line_up trim3_on trim3_n vstore vstore sky130_fd_pr__pfet_01v8 w=4.48 l=0.15 as=1.299 ad=1.299 ps=9.54 pd=9.54 $ 13.44 um of switches
+xtrim3_line_down trim3_on trim3_n vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 as=0.6496 ad=0.6496 ps=5.06 pd=5.06
 
 * trim bit 4
 xtrim4_in_up trim4_n trim4 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim4_in_down trim4_n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim4_line_up trim4_on trim4_n vstore vstore sky130_fd_pr__pfet_01v8 w=6.61 l=0.15 as=1.917 ad=1.917 ps=13.8 pd=13.8 $ 19.84 um of switches
-xtrim4_line_down trim4_on trim4_n vss vss sky130_fd_pr__nfet_01v8 w=3.31 l=0.15 as=0.9599 ad=0.9599 ps=7.2 pd=7.2
+xtrim4_line_up trim4_on trim4_n vstore vstore sky130_fd_pr__pfet_01v8 w=8.96 l=0.15 as=2.598 ad=2.598 ps=18.5 pd=18.5 $ 26.88 um of switches
+xtrim4_line_down trim4_on trim4_n vss vss sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 as=1.299 ad=1.299 ps=9.54 pd=9.54
 
 * trim bit 5
 xtrim5_in_up trim5_n trim5 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim5_in_down trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim5_line_up trim5_on trim5_n vstore vstore sky130_fd_pr__pfet_01v8 w=13.23 l=0.15 as=3.837 ad=3.837 ps=27.04 pd=27.04 $ 39.68 um of switches
-xtrim5_line_down trim5_on trim5_n vss vss sky130_fd_pr__nfet_01v8 w=6.62 l=0.15 as=1.92 ad=1.92 ps=13.82 pd=13.82
+xtrim5_line_up trim5_on trim5_n vstore vstore sky130_fd_pr__pfet_01v8 w=17.92 l=0.15 as=5.197 ad=5.197 ps=36.42 pd=36.42 $ 53.76 um of switches
+xtrim5_line_down trim5_on trim5_n vss vss sky130_fd_pr__nfet_01v8 w=8.96 l=0.15 as=2.598 ad=2.598 ps=18.5 pd=18.5
 
-* Size the sense base at 195 um against the 123 um reference base. The total
+* Size the sense base at 195 um against the 116 um reference base. The total
 * width sets the mean step near 10 mV, and the difference puts code 8 near
 * 100 mV at trim word 32 at typical, in the middle of the trim span.
 
@@ -159,10 +159,10 @@ xref_base10 dr vstore cs ref_on vss haztrip_comparator_base
 xref_base11 dr vstore cs ref_on vss haztrip_comparator_base
 xref_base12 dr vstore cs ref_on vss haztrip_comparator_base
 xref_base13 dr vstore cs ref_on vss haztrip_comparator_base
-xref_base14 dr vstore cs ref_on vss haztrip_comparator_base
 xref_base_unit0 dr vstore cs ref_on vss haztrip_comparator_unit
 xref_base_unit1 dr vstore cs ref_on vss haztrip_comparator_unit
 xref_base_unit2 dr vstore cs ref_on vss haztrip_comparator_unit
+xref_base_unit3 dr vstore cs ref_on vss haztrip_comparator_unit
 
 * code units and their partners
 xsense_code0_0 ds veh cs code0_sense vss haztrip_comparator_unit
@@ -262,9 +262,9 @@ xtrim5_30 dr vstore cs trim5_on vss haztrip_comparator_trim
 xtrim5_31 dr vstore cs trim5_on vss haztrip_comparator_trim
 
 * drain-capacitance dummy, switched off
-* The sense side holds 210 um of input devices and the reference side 207.06 um.
-xref_dummy dr vstore ref_dummy vss sky130_fd_pr__nfet_01v8_lvt w=2.94 l=2 as=0.8526 ad=0.8526 ps=6.46 pd=6.46 $ makes up the difference
-xref_dummy_switch ref_dummy vss cs vss sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 as=1.705 ad=1.705 ps=12.34 pd=12.34
+* The reference side holds 213.92 um of input devices and the sense side 210 um.
+xsense_dummy ds veh sense_dummy vss sky130_fd_pr__nfet_01v8_lvt w=3.92 l=2 as=1.137 ad=1.137 ps=8.42 pd=8.42 $ makes up the difference
+xsense_dummy_switch sense_dummy vss cs vss sky130_fd_pr__nfet_01v8 w=7.84 l=0.15 as=2.274 ad=2.274 ps=16.26 pd=16.26
 
 * tail
 xtail cs clk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ strong, so the common source falls to about 0.5 V and the overdrive follows V_STORE
