@@ -96,8 +96,16 @@ fixture::main {
     }
     set stop [expr {4 * $phase}]
 
+    # Guide the step through each precharge as well, for 200 ns after the falling
+    # edge. A 10 ns step while outp and outn rise lets the Newton solve land the
+    # output latch in its other state, which no decision asked for.
+    set guide {}
+    foreach rise [concat {*}$edges] {
+        lappend guide $rise [list [expr {$rise + 0.5e-6}] 1e-9 200]
+    }
+
     # run the timed deck at code 8 and trim word 32
-    fixture::start 1e-6 timed "pwl([join $eh])" "pwl([join $clock])" [concat {*}$edges]
+    fixture::start 1e-6 timed "pwl([join $eh])" "pwl([join $clock])" $guide
     fixture::code 8
     fixture::trim 32
     ngspice::command "tran 10n $stop"

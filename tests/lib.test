@@ -212,6 +212,18 @@ test guide-overlap "close edges give one rising run of corners" -body {
     list [llength $times] [expr {$times eq [lsort -real -unique $times]}]
 } -result {34 1}
 
+test guide-window "an edge with its own spacing and count" -body {
+    set corners [guide_corners [fixture::step_guide {{2e-6 1e-9 3} 1e-6}]]
+    set times [lmap {time level} $corners {set time}]
+    list [llength $times] [format %.4e [lindex $times 25]] [format %.4e [lindex $times 26]] \
+        [format %.4e [lindex $times 28]]
+} -result {29 1.0120e-06 2.0000e-06 2.0020e-06}
+
+test guide-window-garbled "an edge with a spacing but no count, or a zero count, fails" -body {
+    list [catch {fixture::step_guide {{2e-6 1e-9}}}] [catch {fixture::step_guide {{2e-6 1e-9 0}}}] \
+        [catch {fixture::step_guide {{2e-6 -1e-9 3}}}]
+} -result {1 1 1}
+
 test guide-empty "no clock edge fails" -body {
     fixture::step_guide {}
 } -returnCodes error -match glob -result "*at least one clock edge*"

@@ -21,21 +21,31 @@ proc fixture::setting {name} {
 # Bound the step through every decision. With the 5 to 20 ns steps that the
 # runs take elsewhere, the trapezoidal rule holds the regenerating latch near
 # its metastable point for hundreds of nanoseconds and can flip the answer.
+# An edge may carry its own spacing and count, as {time spacing count}.
 proc fixture::step_guide {edges {spacing 0.5e-9} {count 25}} {
     if {[llength $edges] == 0} {
         error "a step guide needs at least one clock edge"
     }
+    set windows {}
     foreach edge $edges {
-        if {![string is double -strict $edge] || $edge <= 0} {
-            error "clock edges must be positive numbers: '$edges'"
+        if {[llength $edge] == 1} {
+            set edge [list $edge $spacing $count]
         }
+        lassign $edge time gap number
+        if {[llength $edge] != 3 || ![string is double -strict $time] || $time <= 0
+                || ![string is double -strict $gap] || $gap <= 0
+                || ![string is integer -strict $number] || $number < 1} {
+            error "clock edges must be positive numbers, each alone or with a spacing and a count: '$edges'"
+        }
+        lappend windows $edge
     }
     set corners {0 0}
     set level 0
     set last 0.0
-    foreach edge [lsort -real -unique $edges] {
-        for {set k 0} {$k < $count} {incr k} {
-            set time [expr {$edge + $k * $spacing}]
+    foreach window [lsort -real -index 0 $windows] {
+        lassign $window edge gap number
+        for {set k 0} {$k < $number} {incr k} {
+            set time [expr {$edge + $k * $gap}]
             if {$time <= $last} {
                 continue
             }
