@@ -2,7 +2,7 @@
 
 Haztrip is a reference-free headroom monitor for an indoor-photovoltaic power manager on SKY130. It tells the power manager how far the harvester node V_EH sits below the store V_STORE, as a 4-bit code whose sixteen trip points are meant to lie 10 mV apart from 20 to 170 mV of V_STORE − V_EH. A clocked comparator compares V_EH with V_STORE directly. Its offset, and so its trip point, is set by binary-sized input units that the code moves onto the sense side, so the monitor needs no reference voltage and no divider, and the trip follows V_STORE by construction. A 6-bit trim word on pins removes the residual offset at one code.
 
-This release holds the first transistor schematics of every block, the search logic, and the benches. Nothing is drawn yet, and several rows of the specification are still open (see [Status](#status)).
+This release holds transistor schematics of every block, the search logic, and the benches. Nothing is drawn yet, and several rows of the specification are still open (see [Status](#status)).
 
 ## Block diagram
 
@@ -26,8 +26,8 @@ Every block but the Schmitt detector runs from V_STORE. The Schmitt detector run
 
 | Block | File | Topology |
 | --- | --- | --- |
-| Comparator | spice/haztrip_comparator.spice | StrongARM latch with NMOS inputs. Low-threshold input units (nfet_01v8_lvt, W = 2 um, L = 2 um), each with its own source switch. Sense side (gates on V_EH): a 152 um base and code units of 1, 2, 4 and 8. Reference side (gates on V_STORE): a 114 um base, a partner for every code unit that conducts while its bit is low, and trim units of 1 to 32. Off dummies equalise the drain capacitance, and 1.4 pF of MOS capacitance on each drain sets the integration time. |
-| Output latch | spice/haztrip_latch.spice | NAND set-reset latch on the precharged comparator outputs |
+| Comparator | spice/haztrip_comparator.spice | StrongARM latch with NMOS inputs. Low-threshold input units (nfet_01v8_lvt, W = 1 um, L = 2 um), each with its own source switch. Sense side (gates on V_EH): a 195 um base and code units of 1, 2, 4 and 8. Reference side (gates on V_STORE): a 116 um base, a partner of three units for every code unit that conducts while its bit is low, and trim units (0.84 um) of 1 to 32. Every switch line is driven inside the block from V_STORE by an inverter sized with the switches on its line. An off dummy equalises the drain capacitance, and 1.4 pF of MOS capacitance on each drain sets the integration time. |
+| Output latch | spice/haztrip_latch.spice | identical inverters on both precharged outputs, then a NOR set-reset latch, so the comparator sees the same load in either state |
 | Schmitt detector | spice/haztrip_schmitt.spice | threshold-voltage referenced detector (thick-oxide NMOS against a native load, with a flag-switched boost load for hysteresis) followed by a six-transistor Schmitt inverter and two inverters, all on V_EH |
 | Level shifter | spice/haztrip_level_shifter.spice | current-mirror shifter enabled by ls_en, which cuts its own branch once switched and holds a low output when disabled or when both inputs are low |
 | Top | spice/haztrip.spice | instances only |
@@ -82,42 +82,42 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | trimrange | the code-8 trip at all 64 trim words | span_down_mv, span_up_mv, step_max_mv |
 | trim | trim word searched at code 8 (nearer of the two bracketing words, target 100 mV), then the 16 trips, 8 mismatch samples | error_max_mv, trim_word |
 | untrimmed | the 16 trips at word 32, 8 mismatch samples at typical | error_max_mv |
-| decision | decisions 5 mV either side of the comparator's own trip, each after one 50 mV on the other side | t_decide_ns |
+| decision | code 8 at trim word 32, decisions 5 mV either side of the comparator's own trip, each after one 50 mV on the other side | t_decide_ns |
 | schmitt | Schmitt detector and level shifter, V_EH ramp 0 V to V_STORE and back, ls_en strobed | trip_rise_v, trip_fall_v, flag_errors, i_veh_max_na |
 | current | the analog top at 1 kHz decisions, headroom 95 mV | i_store_avg_na |
 | system | trim search, then the whole circuit with haztrip_search in d_cosim over six scenarios | code_error, trim_word |
 
-Trips are found by successive approximation of the headroom to 0.2 mV, each window seeded from the neighbouring trip. Every probe is a fresh transient of two clock periods, and only the second decision is read.
+Trips are found by successive approximation of the headroom to 0.2 mV, each window seeded from the neighbouring trip. Every probe is a fresh transient of two clock periods, and only the second decision is read. Every bench deck carries a time-step guide, an open node whose corners fall every 0.5 ns for 12 ns after each rising clock edge, so that the simulator never steps over the regenerating latch.
 
 ## Status
 
-The figures below are from the schematics (junction areas and estimated wire loads, nothing extracted). The run named `haztrip` is `signoff run signoff/haztrip.toml` on the committed design. The system figures come from `signoff sim signoff/haztrip.toml system` runs (`haztrip.sim.system`) made after the ground of the logic drivers in the system bench was fixed, on the same circuits. Mismatch rows use 8 fixed-seed samples.
+The figures below are from the schematics (junction areas and estimated wire loads, nothing extracted). A run named `haztrip.sim.BENCH` is `signoff sim signoff/haztrip.toml BENCH --corner CORNER` on the committed circuits, one bench at one corner. Mismatch rows use 8 fixed-seed samples.
 
 | Row | Limit | tt | slow | fast | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
-| trip_step_min | 5 mV min | 8.0 | 6.5 | 5.4 | haztrip | met |
-| trip_step_max | 15 mV max | 15.1 | 14.3 | 16.4 | haztrip | open |
-| trip_error_trimmed | 20 mV max | 20.9 | 17.4 | 29.2 | haztrip | open |
-| trip_error_untrimmed (stretch) | 30 mV max | 65.3 | | | haztrip | missed, gates nothing |
-| trim_span_down | 40 mV min | 49.7 | 37.5 | 64.6 | haztrip | open |
-| trim_span_up | 40 mV min | 53.6 | 42.6 | 72.9 | haztrip | met |
-| trim_step | 5 mV max | 6.9 | 3.5 | 9.1 | haztrip | open |
-| schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip | met |
-| schmitt_flag | 0 points | 0 | 0 | 0 | haztrip | met |
-| decision_time | 1000 ns max, slow | | not measured | | haztrip | open |
-| supply_current | 60 nA max, tt | 18.2 | | | haztrip | met |
-| function_typical | 0 codes, tt | 1 | | | haztrip.sim.system | open |
-| function | 2 codes max | 1 | 1 | 2 | haztrip.sim.system | met |
+| trip_step_min | 5 mV min | 9.5 | 7.6 | 11.1 | haztrip.sim.trip | met |
+| trip_step_max | 15 mV max | 10.2 | 8.6 | 12.2 | haztrip.sim.trip | met |
+| trip_error_trimmed | 20 mV max | 6.0 | 16.6 | 14.8 | haztrip.sim.trim | met |
+| trip_error_untrimmed (stretch) | 30 mV max | 26.5 | | | haztrip.sim.untrimmed | met, gates nothing |
+| trim_span_down | 40 mV min | 60.1 | 47.3 | 76.3 | haztrip.sim.trimrange | met |
+| trim_span_up | 40 mV min | 71.3 | 55.3 | 91.7 | haztrip.sim.trimrange | met |
+| trim_step | 5 mV max | 2.5 | 2.8 | 3.4 | haztrip.sim.trimrange | met |
+| schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip.sim.schmitt | met |
+| schmitt_flag | 0 points | 0 | 0 | 0 | haztrip.sim.schmitt | met |
+| decision_time | 1000 ns max, slow | | 2.49 | | haztrip.sim.decision | met |
+| supply_current | 60 nA max, tt | 23.2 | | | haztrip.sim.current | met |
+| function_typical | 0 codes, tt | 0 | | | haztrip.sim.system | met |
+| function | 2 codes max | 0 | 1 | 1 | haztrip.sim.system | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
 
-Trip points at trim word 32 (mV, run `haztrip`, trip bench, schematic):
+Trip points at trim word 32 (mV, haztrip.sim.trip, schematic):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | -17.1 | -2.0 | 10.5 | 22.5 | 33.6 | 44.9 | 53.8 | 64.8 | 74.9 | 85.8 | 96.2 | 106.5 | 117.3 | 125.3 | 137.9 | 148.1 |
-| slow | -11.0 | 1.0 | 12.2 | 26.5 | 33.0 | 43.3 | 53.4 | 63.0 | 70.1 | 79.6 | 88.7 | 97.8 | 110.3 | 119.4 | 128.2 | 136.5 |
-| fast | -32.6 | -18.1 | -3.2 | 2.3 | 16.3 | 29.7 | 43.3 | 56.1 | 66.6 | 79.0 | 91.3 | 107.6 | 115.6 | 126.9 | 138.5 | 153.9 |
+| tt | 30.4 | 40.4 | 50.1 | 60.0 | 69.7 | 79.2 | 88.8 | 98.3 | 108.1 | 117.7 | 127.4 | 137.2 | 147.2 | 157.2 | 167.4 | 177.6 |
+| slow | 34.5 | 42.9 | 51.1 | 59.4 | 67.6 | 75.7 | 84.0 | 91.7 | 99.8 | 107.9 | 116.4 | 124.5 | 132.8 | 141.0 | 149.5 | 157.1 |
+| fast | 23.6 | 35.5 | 47.0 | 58.6 | 69.8 | 81.6 | 92.7 | 104.2 | 115.9 | 127.5 | 139.3 | 151.1 | 162.9 | 175.0 | 187.1 | 198.5 |
 
-At word 32 the whole curve sits about 25 mV below its target, and the trim search moves it back (the trim word found at typical is 14). One comparator transient of two 1 us clock periods takes about 1.3 s (transient_s of the trip bench at all three corners), and a trip search needs 7 to 10 of them. The whole `signoff run` took about 24 minutes of wall time on 8 cores, and the CI run on a clean clone took 1412 s.
+The mean step is 9.8 mV at typical, 8.2 mV at slow and 11.7 mV at fast, and every trip lies within 1.1 mV of the line through codes 0 and 15 (computed from the trips above). The trim search moves code 8 onto 100 mV, at word 36 at typical, 32 at slow and 38 at fast (haztrip.sim.system). The mean step still moves by -17% and +19% between the corners, which is the largest part of the trimmed error at slow and fast. One comparator transient of two 1 us clock periods took 2.6 s at typical and 3.7 to 3.8 s at slow and fast (transient_s of haztrip.sim.trip, with about ten runs sharing the 8 cores), and a trip search needs 7 to 10 of them.
 
 Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review of the plan.
