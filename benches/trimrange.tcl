@@ -9,19 +9,21 @@ fixture::main {
     fixture::start
     fixture::code 8
 
-    # start at mid-scale, then walk outwards from each neighbour
+    # Start at mid-scale, then walk outwards from each neighbour. The trip falls
+    # as the word rises, by 1.4 to 3.4 mV a word over the corners, so each
+    # window reaches 5 mV ahead of the neighbour and 1 mV behind it.
     set probe fixture::decide
     fixture::trim 32
     set trips(32) [dict get [search::trip $probe 0.040 0.160] trip]
     for {set word 31} {$word >= 0} {incr word -1} {
         fixture::trim $word
         set previous $trips([expr {$word + 1}])
-        set trips($word) [dict get [search::trip $probe [expr {$previous - 0.004}] [expr {$previous + 0.004}]] trip]
+        set trips($word) [dict get [search::trip $probe [expr {$previous - 0.001}] [expr {$previous + 0.005}]] trip]
     }
     for {set word 33} {$word < 64} {incr word} {
         fixture::trim $word
         set previous $trips([expr {$word - 1}])
-        set trips($word) [dict get [search::trip $probe [expr {$previous - 0.004}] [expr {$previous + 0.004}]] trip]
+        set trips($word) [dict get [search::trip $probe [expr {$previous - 0.005}] [expr {$previous + 0.001}]] trip]
     }
     set curve {}
     for {set word 0} {$word < 64} {incr word} {

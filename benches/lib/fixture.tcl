@@ -210,9 +210,11 @@ proc fixture::main {body} {
 }
 
 # The 16 trips at one trim word, each window seeded from the trip below
+# A window of 4 to 16 mV above the last trip holds the steps of 7.6 to 12.2 mV
+# seen at the three corners, and one that misses is moved by its own width.
 proc fixture::trip_curve {word} {
     trim $word
-    set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 -0.004 0.0216]
+    set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 0.004 0.016]
     return [dict get $result trips]
 }
 
