@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry below is a failure met while the schematics were designed, with its cause and the fix that was kept. The figures come from ngspice runs of the schematics at the typical corner unless a corner is named. Runs that were made outside the benches (single-code trip searches and static sweeps with the clock held high) are described as such.
+Each entry below is a failure met while the schematics were designed, with its cause and the fix that was kept. The figures come from ngspice runs of the schematics at the typical corner unless a corner is named. Runs that were made outside the benches (single-code trip searches and static sweeps with the clock held high) are described as such. A run named haztrip.sim.BENCH is ``signoff sim signoff/haztrip.toml BENCH`` at the corner named, made on the circuits of this release before the seeded search windows were narrowed to their present widths (a change of 0.2 mV or less in a trip).
 
 Comparator
 ----------

@@ -91,33 +91,35 @@ Trips are found by successive approximation of the headroom to 0.2 mV, each wind
 
 ## Status
 
-The figures below are from the schematics (junction areas and estimated wire loads, nothing extracted). A run named `haztrip.sim.BENCH` is `signoff sim signoff/haztrip.toml BENCH --corner CORNER` on the committed circuits, one bench at one corner. Mismatch rows use 8 fixed-seed samples.
+The figures below are from the schematics (junction areas and estimated wire loads, nothing extracted). The run named `haztrip` is `signoff run signoff/haztrip.toml` as `make test` ran it in CI on a clean clone of commit 532c1bd, which holds the circuits and benches of this release. Mismatch rows use 8 fixed-seed samples.
 
 | Row | Limit | tt | slow | fast | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
-| trip_step_min | 5 mV min | 9.5 | 7.6 | 11.1 | haztrip.sim.trip | met |
-| trip_step_max | 15 mV max | 10.2 | 8.6 | 12.2 | haztrip.sim.trip | met |
-| trip_error_trimmed | 20 mV max | 6.0 | 16.6 | 14.8 | haztrip.sim.trim | met |
-| trip_error_untrimmed (stretch) | 30 mV max | 26.5 | | | haztrip.sim.untrimmed | met, gates nothing |
-| trim_span_down | 40 mV min | 60.1 | 47.3 | 76.3 | haztrip.sim.trimrange | met |
-| trim_span_up | 40 mV min | 71.3 | 55.3 | 91.7 | haztrip.sim.trimrange | met |
-| trim_step | 5 mV max | 2.5 | 2.8 | 3.4 | haztrip.sim.trimrange | met |
-| schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip.sim.schmitt | met |
-| schmitt_flag | 0 points | 0 | 0 | 0 | haztrip.sim.schmitt | met |
-| decision_time | 1000 ns max, slow | | 2.49 | | haztrip.sim.decision | met |
-| supply_current | 60 nA max, tt | 23.2 | | | haztrip.sim.current | met |
-| function_typical | 0 codes, tt | 0 | | | haztrip.sim.system | met |
-| function | 2 codes max | 0 | 1 | 1 | haztrip.sim.system | met |
+| trip_step_min | 5 mV min | 9.5 | 7.7 | 11.1 | haztrip | met |
+| trip_step_max | 15 mV max | 10.2 | 8.4 | 12.2 | haztrip | met |
+| trip_error_trimmed | 20 mV max | 6.0 | 16.6 | 14.7 | haztrip | met |
+| trip_error_untrimmed (stretch) | 30 mV max | 26.5 | | | haztrip | met, gates nothing |
+| trim_span_down | 40 mV min | 60.2 | 47.4 | 76.4 | haztrip | met |
+| trim_span_up | 40 mV min | 71.3 | 55.2 | 91.8 | haztrip | met |
+| trim_step | 5 mV max | 2.6 | 2.9 | 3.5 | haztrip | met |
+| schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip | met |
+| schmitt_flag | 0 points | 0 | 0 | 0 | haztrip | met |
+| decision_time | 1000 ns max, slow | | 2.49 | | haztrip | met |
+| supply_current | 60 nA max, tt | 23.2 | | | haztrip | met |
+| function_typical | 0 codes, tt | 0 | | | haztrip | met |
+| function | 2 codes max | 0 | 1 | 1 | haztrip | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
 
-Trip points at trim word 32 (mV, haztrip.sim.trip, schematic):
+Trip points at trim word 32 (mV, run `haztrip`, trip bench, schematic):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 30.4 | 40.4 | 50.1 | 60.0 | 69.7 | 79.2 | 88.8 | 98.3 | 108.1 | 117.7 | 127.4 | 137.2 | 147.2 | 157.2 | 167.4 | 177.6 |
-| slow | 34.5 | 42.9 | 51.1 | 59.4 | 67.6 | 75.7 | 84.0 | 91.7 | 99.8 | 107.9 | 116.4 | 124.5 | 132.8 | 141.0 | 149.5 | 157.1 |
-| fast | 23.6 | 35.5 | 47.0 | 58.6 | 69.8 | 81.6 | 92.7 | 104.2 | 115.9 | 127.5 | 139.3 | 151.1 | 162.9 | 175.0 | 187.1 | 198.5 |
+| tt | 30.4 | 40.4 | 50.3 | 60.0 | 69.6 | 79.1 | 88.8 | 98.5 | 108.0 | 117.7 | 127.5 | 137.2 | 147.2 | 157.1 | 167.3 | 177.6 |
+| slow | 34.5 | 42.9 | 51.1 | 59.4 | 67.6 | 75.8 | 83.8 | 91.7 | 99.7 | 107.9 | 116.4 | 124.6 | 132.8 | 141.0 | 149.4 | 157.1 |
+| fast | 23.6 | 35.5 | 46.9 | 58.6 | 69.9 | 81.6 | 92.7 | 104.2 | 116.0 | 127.3 | 139.2 | 151.2 | 162.9 | 175.2 | 187.0 | 198.5 |
 
-The mean step is 9.8 mV at typical, 8.2 mV at slow and 11.7 mV at fast, and every trip lies within 1.1 mV of the line through codes 0 and 15 (computed from the trips above). The trim search moves code 8 onto 100 mV, at word 36 at typical, 32 at slow and 38 at fast (haztrip.sim.system). The mean step still moves by -17% and +19% between the corners, which is the largest part of the trimmed error at slow and fast. One comparator transient of two 1 us clock periods took 2.6 s at typical and 3.7 to 3.8 s at slow and fast (transient_s of haztrip.sim.trip, with about ten runs sharing the 8 cores), and a trip search needs 7 to 10 of them.
+The mean step is 9.8 mV at typical, 8.2 mV at slow and 11.7 mV at fast, and every trip lies within 1.3 mV of the line through codes 0 and 15 (computed from the trips above). The trim search moves code 8 onto 100 mV, at word 36 at typical, 32 at slow and 38 at fast in the system bench, and at words 33 to 43, 28 to 41 and 35 to 44 over the mismatch samples of the trim bench. The mean step still moves by -17% and +19% between the corners, which is the largest part of the trimmed error at slow and fast.
+
+One comparator transient of two 1 us clock periods took 3.2 to 3.3 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), and a trip search needs 5 to 10 of them. The whole CI run on a clean clone took 2627 s of wall time on 8 cores, of which 2312 s were the specification rows and 313 s the two planted faults.
 
 Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review of the plan.
