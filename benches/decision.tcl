@@ -80,6 +80,7 @@ fixture::main {
     set eh [list 0 [expr {$vdd - [lindex $levels 0]}]]
     set clock {0 0}
     set edges {}
+    set guide {}
     for {set index 0} {$index < 4} {incr index} {
         set begin [expr {$index * $phase}]
         if {$index > 0} {
@@ -89,20 +90,19 @@ fixture::main {
         set phase_edges {}
         foreach offset {0 1e-6} {
             set rise [expr {$begin + $settle + $offset}]
+            set fall [expr {$rise + 0.5e-6}]
             lappend phase_edges $rise
-            lappend clock $rise 0 [expr {$rise + 100e-12}] $vdd [expr {$rise + 0.5e-6}] $vdd [expr {$rise + 0.5e-6 + 100e-12}] 0
+            lappend clock $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
+
+            # Guide the step through the precharge as well, for 200 ns after the
+            # falling edge. A 10 ns step while outp and outn rise lets the Newton
+            # solve land the output latch in its other state, which no decision
+            # asked for.
+            lappend guide $rise [list $fall 1e-9 200]
         }
         lappend edges $phase_edges
     }
     set stop [expr {4 * $phase}]
-
-    # Guide the step through each precharge as well, for 200 ns after the falling
-    # edge. A 10 ns step while outp and outn rise lets the Newton solve land the
-    # output latch in its other state, which no decision asked for.
-    set guide {}
-    foreach rise [concat {*}$edges] {
-        lappend guide $rise [list [expr {$rise + 0.5e-6}] 1e-9 200]
-    }
 
     # run the timed deck at code 8 and trim word 32
     fixture::start 1e-6 timed "pwl([join $eh])" "pwl([join $clock])" $guide
