@@ -10,20 +10,39 @@ fixture::main {
     fixture::code 8
 
     # Start at mid-scale, then walk outwards from each neighbour. The trip falls
-    # as the word rises, by 1.4 to 3.4 mV a word over the corners, so each
-    # window reaches 5 mV ahead of the neighbour and 1 mV behind it.
+    # as the word rises, by 1.4 to 3.4 mV a word over the corners, so the first
+    # window either side reaches 5 mV ahead of the neighbour and 1 mV behind it.
+    # Later windows reach 1.55 mV either side of the last step, so four probes
+    # reach 0.2 mV.
     set probe fixture::decide
+    set spread 1.55e-3
     fixture::trim 32
     set trips(32) [dict get [search::trip $probe 0.040 0.160] trip]
     for {set word 31} {$word >= 0} {incr word -1} {
         fixture::trim $word
         set previous $trips([expr {$word + 1}])
-        set trips($word) [dict get [search::trip $probe [expr {$previous - 0.001}] [expr {$previous + 0.005}]] trip]
+        if {$word == 31} {
+            set low [expr {$previous - 0.001}]
+            set high [expr {$previous + 0.005}]
+        } else {
+            set centre [expr {2.0 * $previous - $trips([expr {$word + 2}])}]
+            set low [expr {$centre - $spread}]
+            set high [expr {$centre + $spread}]
+        }
+        set trips($word) [dict get [search::trip $probe $low $high] trip]
     }
     for {set word 33} {$word < 64} {incr word} {
         fixture::trim $word
         set previous $trips([expr {$word - 1}])
-        set trips($word) [dict get [search::trip $probe [expr {$previous - 0.005}] [expr {$previous + 0.001}]] trip]
+        if {$word == 33} {
+            set low [expr {$previous - 0.005}]
+            set high [expr {$previous + 0.001}]
+        } else {
+            set centre [expr {2.0 * $previous - $trips([expr {$word - 2}])}]
+            set low [expr {$centre - $spread}]
+            set high [expr {$centre + $spread}]
+        }
+        set trips($word) [dict get [search::trip $probe $low $high] trip]
     }
     set curve {}
     for {set word 0} {$word < 64} {incr word} {

@@ -71,24 +71,37 @@ proc search::trip {probe low high {resolution 0.2e-3} {moves 6}} {
 }
 
 # Find the trips of a list of codes, each window seeded from the previous trip
-# The probe prefix is called with the code and the headroom.
-proc search::curve {probe codes first_low first_high step_low step_high {resolution 0.2e-3}} {
+# The probe prefix is called with the code and the headroom. Given a spread,
+# every window after the second trip is centred on the previous trip plus the
+# last step and reaches the spread either side.
+proc search::curve {probe codes first_low first_high step_low step_high {resolution 0.2e-3} {spread 0}} {
+    if {![string is double -strict $spread] || $spread < 0} {
+        error "bad window spread '$spread'"
+    }
     set trips {}
     set probes 0
     set previous ""
+    set step ""
     foreach code $codes {
         if {$previous eq ""} {
             set low $first_low
             set high $first_high
-        } else {
+        } elseif {$step eq "" || $spread == 0} {
             set low [expr {$previous + $step_low}]
             set high [expr {$previous + $step_high}]
+        } else {
+            set low [expr {$previous + $step - $spread}]
+            set high [expr {$previous + $step + $spread}]
         }
         set found [trip [list {*}$probe $code] $low $high $resolution]
-        set previous [dict get $found trip]
-        lappend trips $previous
+        set trip [dict get $found trip]
+        if {$previous ne ""} {
+            set step [expr {$trip - $previous}]
+        }
+        set previous $trip
+        lappend trips $trip
         incr probes [dict get $found probes]
-        puts "search: code $code trips at [format %.2f [expr {$previous * 1e3}]] mV after [dict get $found probes] probes"
+        puts "search: code $code trips at [format %.2f [expr {$trip * 1e3}]] mV after [dict get $found probes] probes"
     }
     return [dict create trips $trips probes $probes]
 }
