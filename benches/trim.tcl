@@ -9,6 +9,9 @@ fixture::main {
     fixture::start
     set word [fixture::trim_search 0.100]
     set trips [fixture::trip_curve $word]
+    lassign [figures::step_range $trips] step_min step_max
     figures::print error_max_mv [figures::error_max $trips] 1e3
+    figures::print step_min_mv $step_min 1e3
+    figures::print step_max_mv $step_max 1e3
     figures::print trim_word $word 1.0 0
 }

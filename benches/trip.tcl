@@ -9,10 +9,11 @@ fixture::main {
     fixture::start
     set trips [fixture::trip_curve 32]
 
-    # report steps and every trip
+    # report steps, bow and every trip
     lassign [figures::step_range $trips] step_min step_max
     figures::print step_min_mv $step_min 1e3
     figures::print step_max_mv $step_max 1e3
+    figures::print bow_mv [figures::bow $trips] 1e3
     set code 0
     foreach trip $trips {
         figures::print trip_code${code}_mv $trip 1e3

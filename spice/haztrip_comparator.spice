@@ -280,10 +280,10 @@ xcap_dr2 vss dr vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58
 xcap_dr3 vss dr vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58 pd=14.58
 
 * cross-coupled latch
-xlatch_np outp outn ds vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four times the gate area of a 1/0.15 pair, for less threshold mismatch
-xlatch_nn outn outp dr vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlatch_pp outp outn vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlatch_pn outn outp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlatch_np outp outn ds vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ its threshold mismatch sets most of the untrimmed offset, so 2.4 um2 a side
+xlatch_nn outn outp dr vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xlatch_pp outp outn vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.3 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ twice the NMOS width, which brings the step back near that of a 2/0.3 pair
+xlatch_pn outn outp vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.3 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * precharge while clk is low
 xreset_outp outp clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -291,10 +291,4 @@ xreset_outn outn clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12
 xreset_ds ds clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xreset_dr dr clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* estimated wire loads, removed once the block is drawn
-cwire_ds ds vss 10f
-cwire_dr dr vss 10f
-cwire_cs cs vss 10f
-cwire_outp outp vss 3f
-cwire_outn outn vss 3f
 .ends haztrip_comparator

@@ -143,6 +143,30 @@ test error-short "a curve short of 16 trips fails" -body {
     figures::error_max [read_case curve_short.txt] 20 10
 } -returnCodes error -result "expected 16 values, got 15"
 
+test bow-known "bow of an S-shaped curve, worst at code 3" -body {
+    format %.2f [figures::bow [read_case curve_bowed.txt]]
+} -result 0.46
+
+test bow-up "curve arched above its end-point line" -body {
+    format %.2f [figures::bow [read_case curve_bow_up.txt]]
+} -result 2.80
+
+test bow-down "curve sagging below its end-point line, with its own offset and slope" -body {
+    format %.2f [figures::bow [read_case curve_bow_down.txt]]
+} -result 5.60
+
+test bow-reversed "codes 7 and 8 swapped, worst at code 8" -body {
+    format %.2f [figures::bow [read_case curve_reversed.txt]]
+} -result 12.00
+
+test bow-garbled "an unparsed trip fails" -body {
+    figures::bow [read_case curve_garbled.txt]
+} -returnCodes error -match glob -result "not a finite number*"
+
+test bow-short "a curve short of 16 trips fails" -body {
+    figures::bow [read_case curve_short.txt]
+} -returnCodes error -result "expected 16 values, got 15"
+
 test worst-both-orders "largest magnitude in either order" -body {
     list [figures::worst {5e-9 7e-9}] [figures::worst {7e-9 5e-9}] [figures::worst {0.002 -0.003}] [figures::worst {-0.003 0.002}]
 } -result {7e-9 7e-9 -0.003 -0.003}

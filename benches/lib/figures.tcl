@@ -52,6 +52,23 @@ proc figures::error_max {trips {base 0.020} {step 0.010}} {
     return $worst
 }
 
+# Largest distance of the 16 trips from the line through the first and last
+proc figures::bow {trips} {
+    numbers $trips 16
+    set first [lindex $trips 0]
+    set slope [expr {([lindex $trips end] - $first) / 15.0}]
+    set worst 0.0
+    set code 0
+    foreach trip $trips {
+        set distance [expr {abs($trip - ($first + $slope * $code))}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+        incr code
+    }
+    return $worst
+}
+
 # Pick the value of largest magnitude
 proc figures::worst {values} {
     numbers $values
