@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] lib fixture.tcl]
 source [file join [file dirname [info script]] lib search.tcl]
 source [file join [file dirname [info script]] lib figures.tcl]
+source [file join [file dirname [info script]] lib settled.tcl]
 
 # Read the latch output at one time and name its rail
 proc latch_rail {name time} {
@@ -72,6 +73,23 @@ fixture::main {
     set trip [dict get [search::trip fixture::decide 0.040 0.160] trip]
     ngspice::stop
     puts "decision: trip at [format %.2f [expr {$trip * 1e3}]] mV"
+
+    # Check the hysteresis against 5 mV. Find the trip after an above decision, and
+    # decide 5 mV either side of it after a below one, each 70 us after the last.
+    # The timed decisions alone miss up to 10 mV of hysteresis when the quick trip
+    # lies midway between the trips after either side.
+    settled::start settled
+    fixture::code 8
+    fixture::trim 32
+    set after_above [dict get [search::trip {settled::after 1} [expr {$trip - 0.004}] [expr {$trip + 0.004}] 0.5e-3] trip]
+    puts "decision: trip after an above decision at [format %.2f [expr {$after_above * 1e3}]] mV"
+    foreach {offset expected} {0.005 1 -0.005 0} {
+        set level [expr {$after_above + $offset}]
+        if {[dict get [settled::after 0 $level] above] != $expected} {
+            error "decision at [format %.2f [expr {$level * 1e3}]] mV after a below one read [expr {$expected ? {below} : {above}}], so the hysteresis exceeds 5 mV"
+        }
+    }
+    ngspice::stop
 
     # Each timed decision follows one 50 mV on the other side. The clock stops for
     # 70 us while the 10 kohm and 1 nF pin settles on the new level.

@@ -37,7 +37,7 @@ Switch lines that sagged unequally
    The falling common source pulls every switch gate down at the clock edge. With the sense lines on the pins and the partner lines on inverters of one size, lines with more switches sagged further and for longer, bit 3 lost weight, and the trips depended on the cells that drove the pins. Every line is now driven from V_STORE inside the comparator by an inverter a third as wide as the switches on its line (the base lines by PMOS of the same ratio, held on), so every line sags by the same fraction.
 
 Bow from equal partners
-   With partners as wide as their code units, the weight of bit 0 fell from 15.1 mV at code 0 to 10.1 mV at code 14 (run haztrip of the first circuit). Partner widths of 2, 3 and 3.5 units were compared by the trip curves of variants at typical, found outside the benches: steps grew from 9.7 to 11.9 mV over the codes with 2 units (a run made before the step guide below), stayed within 8.8 to 9.4 mV with 3 units, and rose slightly, from 10.5 to 11.1 mV, with 3.5 units. Three units are kept. A 2/0.3 um latch pair in place of 1/0.15 um raised the steps of the 3-unit variant to 10.1 to 10.7 mV without bending the curve, and is kept for its lower mismatch. The trips of this release lie within 1.1 mV of the line through codes 0 and 15 at typical (haztrip.sim.trip).
+   With partners as wide as their code units, the weight of bit 0 fell from 15.1 mV at code 0 to 10.1 mV at code 14 (run haztrip of the first circuit). Partner widths of 2, 3 and 3.5 units were compared by the trip curves of variants at typical, found outside the benches: steps grew from 9.7 to 11.9 mV over the codes with 2 units (a run made before the step guide below), stayed within 8.8 to 9.4 mV with 3 units, and rose slightly, from 10.5 to 11.1 mV, with 3.5 units. Three units are kept. A 2/0.3 um latch pair in place of 1/0.15 um raised the steps of the 3-unit variant to 10.1 to 10.7 mV without bending the curve, and was kept for its lower mismatch until the pair was resized again (see the offset spread below). The trips of this release lie within 1.14 mV of the line through codes 0 and 15 at typical, 1.63 mV at slow and 1.36 mV at fast (bow_mv, haztrip.sim.trip).
 
 Mid-scale offset and step off centre
    At trim word 32 the code-8 trip of the first circuit was 75 mV at typical and 70 mV at slow, so the trim search ended between words 0 and 16 and some slow samples reached word 0. A first revision with 180 um and 114 um bases put code 8 near 98 mV but had a mean step of 10.7 mV. After the trim at typical its code-12 trip sat at 142.8 mV, and the 145 mV scenario of the system bench returned code 12 (see the next entry). Bases of 195 um and 116 um set the mean step to 9.8 mV and code 8 to 108.1 mV at word 32 at typical, 99.8 mV at slow and 115.9 mV at fast (haztrip.sim.trip), which leaves the trim word near the middle of its range at every corner.
@@ -53,6 +53,107 @@ Trim span short at slow
 
 Logic drivers without a ground in the system bench
    The kit buffers between the co-simulated search and the code pins had their ground on a node named vss that nothing else connected, so the code pins never fell and every search ended at code 0 or at code 15 (13 codes of error). The bench now ties those buffers to ground.
+
+Comparator offset spread and gain drift
+---------------------------------------
+
+The runs named haztrip.sim.BENCH in this section were made on the schematic of this release, with the latch pair below and without the estimated wire loads, through the benches as they stand (first clock edge 100 ns after the operating point). The sources of the offset were separated on copies of the schematic that still carried the wire loads, with two scratch command benches on the same fixture, run through ``signoff sim`` from a configuration kept outside the project. The code-8 bench searches only the code-8 trip at trim word 32. The end-point bench searches the trips of codes 0, 8 and 15 at word 32 and gives the mean step as (trip(15) - trip(0)) / 15. Latch sizes are given as W/L in um, NMOS pair first. The former pair gave the same end-point trips at typical with the first clock edge 100 ns and 500 ns after the operating point, so copies run before and after that change of the fixture are compared directly.
+
+Untrimmed offset set by the latch NMOS pair
+   With the former 2/0.3 and 2/0.3 pair, the code-8 trip at word 32 spread from 101.1 to 121.5 mV over the 8 mismatch samples at typical, a sigma of 6.6 mV (code-8 bench, ``--samples 8`` at tt). The kit models mismatch as a threshold shift of each device divided by the square root of W L mult, and mult enters nothing else in the device. A copy with mult = 1e6 on one group of devices therefore loses that group's mismatch while every other device keeps its own draw, and the change of each sample gives that group's share.
+
+   ====================  ==================  ==========  ==========================
+   Mismatch removed on   Code-8 trip (mV)    Sigma (mV)  Largest change, one sample
+   ====================  ==================  ==========  ==========================
+   nothing               101.1 to 121.5      6.64
+   latch NMOS pair       107.4 to 109.0      0.54        13.6 mV
+   latch PMOS pair       101.3 to 121.6      6.69        0.20 mV
+   source switches       101.5 to 121.3      6.50        0.90 mV
+   precharge devices     first 5 samples                 0.25 mV
+   ====================  ==================  ==========  ==========================
+
+   An estimate by hand agrees. The kit gives nfet_01v8 a threshold sigma of 3.36 mV um divided by the square root of W L, and its small-geometry terms raise that to 6.2 mV at 2/0.3 um, or 8.8 mV between the two devices of the pair. The pair regenerates from the drains 0.8 to 1.2 ns after the clock edge, while the drains fall from 1.0 to 0.6 V onto a common source near 0.5 V and the input units leave saturation. Over that window the drain difference changes by only 2.3 mV per mV of headroom at 0.8 ns, 1.2 mV at 1.0 ns and 0.6 mV at 1.2 ns (ds - dr in one transient each at the code-8 trip and 5 mV either side, former pair without the wire loads, typical). A threshold difference of the pair therefore reaches the headroom divided by a gain of only 1 to 2, and the 6.6 mV seen against 8.8 mV means a gain of 1.3. The input units at code 8 and word 32 (203 um and 164 um of 2 um long low-threshold devices) are estimated to differ by 0.4 mV, and with the switches they make up the 0.54 mV that is left. The precharge devices (23 mV threshold sigma each at 0.42/0.15 um) only set the charge left on 1.4 pF drains at the clock edge, and the PMOS pair acts after the decision has formed.
+
+Latch pair resized against the offset
+   More gate area on the NMOS pair lowers its mismatch but raises the step, and a wider PMOS pair lowers the step again. The step must stay near 10 mV at typical, because after the trim at code 8 the code-0 error at slow and fast grows by 8 mV for every 1 mV that the mean step of codes 0 to 8 moves away from 10 mV. The copies with the wire loads gave these trips with nominal devices at typical (end-point bench):
+
+   ==========  ==========  ================  ==============
+   NMOS pair   PMOS pair   Code-8 trip (mV)  Mean step (mV)
+   ==========  ==========  ================  ==============
+   2/0.3       2/0.3       108.0             9.81
+   4/0.6       2/0.3       129.4             11.69
+   8/0.6       2/0.3       141.1             12.62
+   8/0.3       2/0.3       121.9             10.99
+   4/0.6       1/0.15      132.7             11.93
+   8/0.3       1/0.15      125.8             11.32
+   4/0.6       4/0.6       122.9             11.14
+   4/0.6       8/0.6       120.9             10.99
+   4/0.3       4/0.3       110.4             10.02
+   6/0.3       6/0.3       111.5             10.11
+   8/0.3       8/0.3       112.5             10.19
+   6/0.3       12/0.3      109.2             9.92
+   8/0.3       16/0.3      109.5             9.94
+   ==========  ==========  ================  ==============
+
+   The pair is now 8/0.3 (2.7 mV threshold sigma a device, 3.8 mV between the two) and 16/0.3. On the copy, the code-8 trip over the same 8 samples spread from 106.3 to 115.5 mV, a sigma of 3.0 mV against 6.6 mV, and the 4/0.3 and 4/0.3 pair gave 4.4 mV. The precharge devices and the switches keep their sizes. The figures of this release (schematic, 8 samples where named):
+
+   ====================================  ==============  ==============  ==============
+   Figure (run)                          tt              slow            fast
+   ====================================  ==============  ==============  ==============
+   steps (trip)                          9.71 to 10.43   7.27 to 9.90    11.57 to 12.83
+   bow_mv (trip)                         1.14            1.63            1.36
+   code-8 trip at word 32 (trip)         110.1           100.1           119.8
+   mean step (trip)                      9.99            8.27            12.06
+   error_max_mv (trim, 8 samples)        0.9 to 2.4      13.1 to 15.3    13.1 to 15.9
+   trim_word (trim, 8 samples)           35 to 40        30 to 36        38 to 42
+   step_min_mv (trim, 8 samples)         9.00 to 9.70    6.81 to 8.15    10.31 to 11.53
+   step_max_mv (trim, 8 samples)         10.07 to 10.61  8.52 to 9.60    12.26 to 13.21
+   error_max_mv (untrimmed, 8 samples)   8.7 to 18.1
+   ====================================  ==============  ==============  ==============
+
+   All values are in mV except the trim word. With the former pair the trimmed error was 6.0, 16.6 and 14.8 mV, the untrimmed error 2.4 to 26.5 mV and the trim words 28 to 44 (haztrip.sim.trim and haztrip.sim.untrimmed on that pair). The untrimmed error now comes mostly from the code-8 trip sitting 10 mV above 100 mV at word 32. The trim words found lie between 30 and 42, at least 21 words from either end of the range, and three sigma of the code-8 spread, about 9 mV, is a fifth of the 47.5 mV that the trim reaches below word 32 at slow (55.4 mV above it, largest trim step 2.85 mV, haztrip.sim.trimrange at slow). decision_time is 2.51 ns at slow (haztrip.sim.decision) and supply_current is 23.2 nA at typical (haztrip.sim.current).
+
+   The 9.90 mV step at slow is the step from code 14 to code 15, and it follows the capacitance on the common source, not the latch. On copies with the former pair at slow (trip bench), the steps are 7.59 to 8.48 mV with all five wire loads, 7.87 to 9.53 mV with none, and 7.96 to 8.50 mV with the 10 fF on the common source alone. The drawn comparator's own capacitance on that node will set this step.
+
+Gain drift with the input overdrive
+   Each code adds a 1 um unit to the sense side and removes a 3 um partner from the reference side. At code 8 and word 32, with 203 um against 164 um conducting, that moves the two side currents apart by about 2.3%, and the step is the headroom that takes this back, 0.023 I/gm of the sense units. A 10 mV step thus means I/gm near 0.43 V, which for a square-law device is an overdrive near 0.9 V. The code-8 trip itself agrees, since 110 mV of gate difference balances a width ratio of 203/164 only if the overdrive is near 1 V. The overdrive is V_STORE less the common source and the threshold, so the step follows the supply, the temperature and the process. One condition at a time from typical (end-point bench, this release's schematic, nominal devices):
+
+   ===========================  ==============  ======
+   Condition                    Mean step (mV)  Change
+   ===========================  ==============  ======
+   tt, 1.8 V, 27 C              10.00
+   tt, 1.8 V, 0 C               9.52            -4.8%
+   tt, 1.8 V, 70 C              10.73           +7.3%
+   tt, 1.62 V, 27 C             9.02            -9.7%
+   tt, 1.98 V, 27 C             10.84           +8.5%
+   ss, 1.8 V, 27 C              9.51            -4.9%
+   ff, 1.8 V, 27 C              10.49           +4.9%
+   slow (ss, 1.62 V, 0 C)       8.27            -17.3%
+   fast (ff, 1.98 V, 70 C)      12.06           +20.6%
+   ===========================  ==============  ======
+
+   The supply is the largest part. A 10% change of V_STORE moves the step by 9 to 10%, nearly in proportion. Temperature and process add about 5% each, and at the two corners all three move the same way, so they sum to -17% and +21% against the 15% budget. After the trim at code 8, the mean step of codes 0 to 8 (8.18 mV at slow and 11.90 mV at fast in haztrip.sim.trip) leaves code 0 with 14.6 mV and 15.2 mV of error before mismatch and the trim residual, which accounts for the 13.1 to 15.9 mV that the trim bench sees.
+
+Drift against the latch and switch sizes
+   Two changes that keep the topology were tried on copies against the drift, and neither reduced it (end-point bench at tt, slow and fast, nominal devices). The latch pair changes the step, but every pair larger than 2/0.3 and 2/0.3 drifts slightly more, so the pair of this release gives up about one point at each corner for its lower mismatch. Source switches of half or twice their width change the step by 7 to 8%. Twice the width drifts less at slow but more at fast, and half the width drifts more at both.
+
+   ===================================  =========  =======  =========  ======  ======
+   Copy                                 slow (mV)  tt (mV)  fast (mV)  slow    fast
+   ===================================  =========  =======  =========  ======  ======
+   2/0.3, 2/0.3, wire loads             8.17       9.81     11.66      -16.7%  +18.9%
+   4/0.3, 4/0.3, wire loads             8.26       10.02    12.02      -17.6%  +20.0%
+   8/0.3, 8/0.3, wire loads             8.36       10.19    12.33      -17.9%  +21.0%
+   8/0.3, 16/0.3, wire loads            8.13       9.94     11.98      -18.1%  +20.5%
+   8/0.3, 2/0.3, wire loads             9.06       10.99    13.32      -17.5%  +21.2%
+   4/0.6, 2/0.3, wire loads             9.48       11.69    14.25      -18.9%  +21.9%
+   2/0.3, 2/0.3                         8.38       9.99     11.98      -16.1%  +19.9%
+   8/0.3, 16/0.3 (this release)         8.27       10.00    12.06      -17.3%  +20.6%
+   8/0.3, 32/0.3                        8.25       9.96     12.02      -17.2%  +20.6%
+   8/0.3, 16/0.3, switches half width   8.64       10.74    13.30      -19.5%  +23.9%
+   8/0.3, 16/0.3, switches twice width  7.66       9.16     11.25      -16.4%  +22.8%
+   ===================================  =========  =======  =========  ======  ======
+
+   The drift stays open. It needs an input stage whose overdrive does not follow V_STORE and the thresholds, which is a change of topology.
 
 Schmitt detector and level shifter
 ----------------------------------
@@ -95,3 +196,68 @@ Trapezoidal ringing in supply currents
 
 Comparison in an ngspice let
    The character `>` inside an ngspice `let` is taken as output redirection, so the benches compare with `gt` and `lt`.
+
+Decision bench blind to hysteresis between its trips
+   The decision bench times a decision 5 mV above and one 5 mV below its own trip, each 70 us after a decision 50 mV on the other side. That trip comes from probes whose first decision follows the operating point, so with hysteresis it can lie anywhere between the trip after an above decision and the trip after a below one, and the timed decisions then pass with up to 10 mV of hysteresis. On a copy of the schematic with 6 mV of hysteresis added at the comparator input, set by the latched output and switched on after the first decision, the bench passed with 1.84 ns at typical. The bench now also finds the trip 70 us after an above decision to 0.5 mV and decides 5 mV either side of it, each 70 us after a below decision, and a decision on the wrong side ends the bench with an error. The 6 mV copy now fails, and one with 4 mV passes (1.88 ns). The check adds about 50 s at slow and leaves decision_time as it was, 2.51 ns at slow with and without it (``signoff sim signoff/haztrip.toml decision --schematic``, comparator with the 8/0.3 um latch pair).
+
+Records outside CI
+------------------
+
+These entries come from benches that CI does not run. ``make hysteresis`` and ``make pindrivers`` run them through records/haztrip_records.toml, and a run named haztrip_records.BENCH is ``signoff sim records/haztrip_records.toml BENCH --schematic`` at the corner named, as those targets make it. Every figure here comes from the schematics with the comparator's 8/0.3 um latch NMOS and 16/0.3 um latch PMOS and without its estimated wire loads.
+
+Hysteresis
+   The hysteresis bench finds each trip at trim word 32 twice, 70 us after a decision 50 mV above it and 70 us after one 50 mV below it, each to 0.05 mV. The hysteresis is the trip after a below decision minus the trip after an above one, so a comparator that favours its last answer gives a positive figure. The aim is under 0.5 mV, and every code meets it. All 16 codes at typical lie within -0.035 and +0.028 mV, and the largest figure is 0.299 mV at code 8 at fast (haztrip_records.hysteresis). The same bench read 6.997 mV at code 8 on a copy of the schematic with 7 mV of hysteresis added at the comparator input. On the 2/0.3 um latch pair it read 0.613 mV at code 0 at fast.
+
+   .. list-table:: Trips at trim word 32 after an above and after a below decision (haztrip_records.hysteresis, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - After above (mV)
+        - After below (mV)
+        - Hysteresis (mV)
+      * - tt
+        - 0, 8, 15
+        - 31.105, 111.212, 183.493
+        - 31.070, 111.208, 183.459
+        - -0.035, -0.004, -0.034
+      * - slow
+        - 0, 8, 15
+        - 34.495, 100.528, 158.917
+        - 34.429, 100.400, 158.914
+        - -0.066, -0.128, -0.004
+      * - fast
+        - 0, 8, 15
+        - 24.236, 122.340, 210.853
+        - 24.255, 122.639, 210.868
+        - 0.020, 0.299, 0.016
+
+Pin drivers
+   The codetrips bench finds the trips of codes 0, 8 and 15 at trim word 32 to 0.05 mV, with the trip bench's probe. ``make pindrivers`` runs it with sky130_fd_sc_hd__buf_2 and with sky130_fd_sc_hd__inv_1 driving all ten code and trim pins (HAZTRIP_PIN_DRIVER=inv_1, whose sources are inverted so that every pin keeps its level). No trip moves by 0.5 mV, and the largest move is 0.128 mV (haztrip_records.codetrips).
+
+   .. list-table:: Trips with each pin driver (haztrip_records.codetrips, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - buf_2 (mV)
+        - inv_1 (mV)
+        - Moved (mV)
+      * - tt
+        - 0, 8, 15
+        - 30.945, 110.132, 180.829
+        - 30.945, 110.071, 180.829
+        - 0.000, -0.061, 0.000
+      * - slow
+        - 0, 8, 15
+        - 34.646, 100.154, 158.642
+        - 34.646, 100.153, 158.672
+        - 0.000, -0.001, 0.030
+      * - fast
+        - 0, 8, 15
+        - 24.577, 119.924, 205.643
+        - 24.543, 119.954, 205.515
+        - -0.034, 0.030, -0.128
+
+Trip that rises with the time since the last decision
+   A trip found 70 us after a decision lies above the trip found 1 us after one at the same headroom, and by more at the higher codes. At codes 0, 8 and 15 the difference is 0.15, 1.23 and 2.73 mV at typical, -0.13, 0.43 and 0.24 mV at slow, and -0.33, 2.30 and 5.44 mV at fast (quick and settled trips of haztrip_records.hysteresis). The trip, trim and system benches decide 1 us or 10 us apart, while the monitor decides at 1 kHz. The cause has not been shown. The decision bench times its decisions against the quick trip, so its rising decision has only 2.6 to 4.6 mV of overdrive at the crossings of doc/crossings.rst.

@@ -5,8 +5,11 @@ source [file join [file dirname [info script]] ngspice.tcl]
 namespace eval fixture {
     variable vdd 0
     variable period 1e-6
+    variable lead 100e-9
+    variable settle 100e-9
     variable probes 0
     variable seconds 0.0
+    variable drivers {buf_2 0 inv_1 1}
 }
 
 # Read a setting that signoff gives each run
@@ -84,11 +87,35 @@ proc fixture::supplies {eh_wave clock_wave {edges {}}} {
         {*}$guide]
 }
 
+# Kit cell on the code and trim pins, buf_2 unless HAZTRIP_PIN_DRIVER names another
+# Returns the cell's short name and whether it inverts.
+proc fixture::pin_driver {} {
+    variable drivers
+    set cell buf_2
+    if {[info exists ::env(HAZTRIP_PIN_DRIVER)] && $::env(HAZTRIP_PIN_DRIVER) ne ""} {
+        set cell $::env(HAZTRIP_PIN_DRIVER)
+    }
+    if {![dict exists $drivers $cell]} {
+        error "pin driver '$cell' is not one of [dict keys $drivers]"
+    }
+    return [list $cell [dict get $drivers $cell]]
+}
+
+# Source level that puts a pin at a level through its driver
+proc fixture::pin_source {level} {
+    lassign [pin_driver] cell inverting
+    if {!$inverting} {
+        return $level
+    }
+    return [expr {[setting SIGNOFF_VDD] - $level}]
+}
+
 # Pins held by DC sources through kit cells, each moved later with alter
 proc fixture::pins {names values} {
+    set cell sky130_fd_sc_hd__[lindex [pin_driver] 0]
     set lines [list "" "* logic pins through kit cells"]
     foreach pin $names value $values {
-        lappend lines "v$pin ${pin}_src 0 dc $value" "x$pin ${pin}_src 0 0 vstore vstore $pin sky130_fd_sc_hd__buf_2"
+        lappend lines "v$pin ${pin}_src 0 dc [pin_source $value]" "x$pin ${pin}_src 0 0 vstore vstore $pin $cell"
     }
     return $lines
 }
@@ -97,14 +124,15 @@ proc fixture::pins {names values} {
 # Every code and trim pin starts low. A given clock wave comes with its rising edges.
 proc fixture::deck {path period {eh_wave ""} {clock_wave ""} {edges {}}} {
     variable vdd
+    variable lead
     set vdd [setting SIGNOFF_VDD]
     set half [expr {$period / 2.0}]
     if {$eh_wave eq ""} {
         set eh_wave "dc $vdd"
     }
     if {$clock_wave eq ""} {
-        set clock_wave "pulse(0 $vdd $half 100p 100p $half $period)"
-        set edges [list $half [expr {$half + $period}]]
+        set clock_wave "pulse(0 $vdd $lead 100p 100p $half $period)"
+        set edges [list $lead [expr {$lead + $period}]]
     }
     set names {code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5}
     set lines [list \
@@ -144,7 +172,7 @@ proc fixture::word {prefix width value} {
     }
     for {set bit 0} {$bit < $width} {incr bit} {
         set level [expr {($value >> $bit) & 1 ? $vdd : 0}]
-        ngspice::command "alter v$prefix$bit dc = $level"
+        ngspice::command "alter v$prefix$bit dc = [pin_source $level]"
     }
 }
 
@@ -157,22 +185,27 @@ proc fixture::trim {value} {
 }
 
 # Two decisions from the operating point; the second is read
+# The first edge comes soon after the operating point, and the run stops once
+# the latch has taken the second decision, because the idle time on either
+# side only costs time steps.
 proc fixture::decide {headroom} {
     variable vdd
     variable period
+    variable lead
+    variable settle
     variable probes
     variable seconds
     ngspice::command "alter veh_src dc = [expr {$vdd - $headroom}]"
+    set edge [expr {$lead + $period}]
     set begin [clock milliseconds]
-    ngspice::command "tran [expr {$period / 200.0}] [expr {2.0 * $period}]"
+    ngspice::command "tran [expr {$period / 200.0}] [expr {$edge + $settle}]"
     set seconds [expr {$seconds + ([clock milliseconds] - $begin) / 1000.0}]
     incr probes
 
-    # read the pins at the second rising edge and the latch before the third
-    set edge [expr {1.5 * $period}]
+    # read the pins at the second rising edge and the latch once it has settled
     set store [ngspice::measure store_at "find v(vstore) at=$edge"]
     set harvest [ngspice::measure eh_at "find v(veh) at=$edge"]
-    set level [ngspice::measure above_at "find v(above) at=[expr {1.95 * $period}]"]
+    set level [ngspice::measure above_at "find v(above) at=[expr {$edge + 0.9 * $settle}]"]
     if {$level > 0.8 * $vdd} {
         set above 1
     } elseif {$level < 0.2 * $vdd} {
@@ -210,11 +243,13 @@ proc fixture::main {body} {
 }
 
 # The 16 trips at one trim word, each window seeded from the trip below
-# A window of 4 to 16 mV above the last trip holds the steps of 7.6 to 12.2 mV
-# seen at the three corners, and one that misses is moved by its own width.
+# A window of 4 to 16 mV above the first trip holds the steps of 7.6 to 12.2 mV
+# seen at the three corners. Neighbouring steps differ by 0.4 mV at most there,
+# so each later window reaches 1.55 mV either side of the last step, and four
+# probes reach 0.2 mV. A window that misses is moved by its own width.
 proc fixture::trip_curve {word} {
     trim $word
-    set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 0.004 0.016]
+    set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 0.004 0.016 0.2e-3 1.55e-3]
     return [dict get $result trips]
 }
 

@@ -1,0 +1,153 @@
+# Record tables from run folders
+
+# Read the lines of every command log under a folder that match a pattern
+# Returns a list of {corner run line} in run order.
+proc logs {folder bench} {
+    set found {}
+    foreach log [lsort [glob -nocomplain -directory $folder */spec/$bench/*/command.log]] {
+        set corner [file tail [file dirname $log]]
+        set run [file tail [file dirname [file dirname [file dirname [file dirname $log]]]]]
+        set file [open $log]
+        foreach line [split [read $file] \n] {
+            lappend found [list $corner $run $line]
+        }
+        close $file
+    }
+    return $found
+}
+
+# Read the figures that a run printed as name = value
+proc figures {folder bench run} {
+    set values {}
+    foreach entry [logs $folder $bench] {
+        lassign $entry corner name line
+        if {$name eq $run && [regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set values $figure $value
+        }
+    }
+    return $values
+}
+
+# Hysteresis: one line a corner and code
+proc hysteresis {folder} {
+    set rows 0
+    set over 0
+    puts [format "%-6s %4s %12s %12s %12s" corner code "above (mV)" "below (mV)" "hyst. (mV)"]
+    set found {}
+    foreach entry [logs $folder hysteresis] {
+        lassign $entry corner run line
+        if {[regexp {^hysteresis: code (\d+), quick trip \S+ mV, (\S+) mV after above, (\S+) mV after below, hysteresis (\S+) mV$} $line -> code above below difference]} {
+            lappend found [list $corner $code $above $below $difference]
+        }
+    }
+    foreach corner {tt slow fast} {
+        foreach entry [lsort -integer -index 1 $found] {
+            lassign $entry at code above below difference
+            if {$at ne $corner} {
+                continue
+            }
+            set mark [expr {abs($difference) < 0.5 ? "" : "  over 0.5 mV"}]
+            puts [format "%-6s %4d %12.3f %12.3f %12.3f%s" $corner $code $above $below $difference $mark]
+            incr rows
+            incr over [expr {$mark ne ""}]
+        }
+    }
+    if {$rows == 0} {
+        error "no hysteresis lines under $folder"
+    }
+    puts "hysteresis: $rows codes, $over at 0.5 mV or more"
+    return [expr {$over == 0}]
+}
+
+# Pin drivers: the trips with inv_1 against those with buf_2
+proc pindrivers {folder} {
+    set rows 0
+    set over 0
+    puts [format "%-6s %4s %12s %12s %12s" corner code "buf_2 (mV)" "inv_1 (mV)" "moved (mV)"]
+    foreach corner {tt slow fast} {
+        set buffered [figures $folder codetrips $corner-buf_2]
+        set inverted [figures $folder codetrips $corner-inv_1]
+        foreach code {0 8 15} {
+            set figure trip_code${code}_mv
+            if {![dict exists $buffered $figure] || ![dict exists $inverted $figure]} {
+                error "no $figure from both drivers at $corner"
+            }
+            set moved [expr {[dict get $inverted $figure] - [dict get $buffered $figure]}]
+            set mark [expr {abs($moved) < 0.5 ? "" : "  over 0.5 mV"}]
+            puts [format "%-6s %4d %12.3f %12.3f %12.3f%s" $corner $code [dict get $buffered $figure] [dict get $inverted $figure] $moved $mark]
+            incr rows
+            incr over [expr {$mark ne ""}]
+        }
+    }
+    puts "pindrivers: $rows trips, $over moved by 0.5 mV or more"
+    return [expr {$over == 0}]
+}
+
+# Crossings: the figures and rows of every run, failures too
+proc crossings {folder} {
+    set keep {
+        trip {step_min_mv step_max_mv bow_mv trip_code0_mv trip_code15_mv}
+        decision {t_decide_ns}
+        schmitt {trip_rise_v trip_fall_v flag_errors i_veh_max_na}
+        current {i_store_avg_na}
+    }
+    set missed 0
+    set runs 0
+    foreach log [lsort [glob -nocomplain -directory $folder *.log]] {
+        set run [file rootname [file tail $log]]
+        set bench [lindex [split $run -] end]
+        if {![dict exists $keep $bench]} {
+            error "run $run names no known bench"
+        }
+        incr runs
+        set file [open $log]
+        set lines [split [read $file] \n]
+        close $file
+        set printed 0
+        foreach line $lines {
+            if {[regexp "^$bench \[^:\]+: (.*)$" $line -> rest] && [regexp {=} $rest]} {
+                set values {}
+                foreach pair [split $rest ,] {
+                    if {[regexp {^\s*(\w+)=(\S+)$} $pair -> name value] && $name in [dict get $keep $bench]} {
+                        lappend values "$name $value"
+                    }
+                }
+                puts "$run: [join $values {, }]"
+                set printed 1
+            } elseif {[regexp {^row } $line]} {
+                puts "$run: $line"
+                if {![regexp {, met } $line]} {
+                    incr missed
+                }
+            }
+        }
+        if {!$printed || [file exists [file join $folder $run.failed]]} {
+            set reason [lsearch -inline -glob $lines "*$bench *:*"]
+            foreach entry [logs $folder $bench] {
+                lassign $entry corner name line
+                if {$name eq $run && [string match "bench failed:*" $line]} {
+                    set reason $line
+                }
+            }
+            puts "$run: failed, $reason"
+            incr missed
+        }
+    }
+    if {$runs == 0} {
+        error "no runs under $folder"
+    }
+    puts "crossings: $runs runs, $missed rows missed or runs failed"
+    return 1
+}
+
+set usage "usage: tclsh records/report.tcl hysteresis|pindrivers|crossings FOLDER"
+if {[llength $argv] != 2 || [lindex $argv 0] ni {hysteresis pindrivers crossings}} {
+    puts stderr $usage
+    exit 2
+}
+lassign $argv table folder
+if {[catch {$table $folder} passed]} {
+    puts "report: $passed"
+    exit 1
+}
+exit [expr {!$passed}]
