@@ -88,7 +88,7 @@ A run named crossings.BENCH is the run of that bench that ``make crossings`` mak
      - 0.525, 0.451
      - 0
      - 0.42
-     - 18.9
+     - 19.1
    * - ss-1.62V-70C
      - 7.57, 10.78
      - 2.20
@@ -97,7 +97,7 @@ A run named crossings.BENCH is the run of that bench that ``make crossings`` mak
      - 0.553, 0.513
      - 0
      - 6.40
-     - 20.8
+     - 21.0
    * - ff-1.98V-0C
      - 10.35, 11.94
      - 3.06
@@ -106,7 +106,7 @@ A run named crossings.BENCH is the run of that bench that ``make crossings`` mak
      - 0.502, 0.468
      - 0
      - 2.41
-     - 13077
+     - 50.4
    * - slow_swapped
      - 7.27, 9.90
      - 1.63
@@ -115,7 +115,7 @@ A run named crossings.BENCH is the run of that bench that ``make crossings`` mak
      - 0.525, 0.451
      - 0
      - 0.40
-     - 14.5
+     - 14.8
    * - fast_swapped
      - 11.57, 12.83
      - 1.36
@@ -124,16 +124,16 @@ A run named crossings.BENCH is the run of that bench that ``make crossings`` mak
      - 0.535, 0.513
      - 0
      - 29.6
-     - 6612
+     - 1038
 
-The step, bow and trip columns come from crossings.trip, t_decide from crossings.decision, the Schmitt columns from crossings.schmitt and I_STORE from crossings.current. All 24 runs ended, and the comparator, latch, Schmitt detector and level shifter worked at every point. The trip_step_min, trip_step_max, decision_time, schmitt_trip_rise and schmitt_flag rows are met at all six points. The hysteresis check of the decision bench passed at all six, with the trip after an above decision 0.4 mV (slow_swapped) to 2.4 mV (fast_swapped) above the bench's quick trip at code 8.
+The step, bow and trip columns come from crossings.trip, t_decide from crossings.decision, the Schmitt columns from crossings.schmitt and I_STORE from crossings.current, rerun with the step guide described below. All 24 runs ended, and the comparator, latch, Schmitt detector and level shifter worked at every point. The trip_step_min, trip_step_max, decision_time, schmitt_trip_rise and schmitt_flag rows are met at all six points. The hysteresis check of the decision bench passed at all six, with the trip after an above decision 0.4 mV (slow_swapped) to 2.4 mV (fast_swapped) above the bench's quick trip at code 8.
 
 Rows missed
 -----------
 
-The average V_STORE current misses supply_current (60 nA) at every point with the ff process: 484 nA at ff-1.62V-70C, 13077 nA at ff-1.98V-0C and 6612 nA at fast_swapped (crossings.current, schematic). The row applies at tt only, so none of these is a failure against the specification. The ss points stay between 14.5 and 20.8 nA.
+The average V_STORE current misses supply_current (60 nA) at the two points with the ff process at 70 C: 484 nA at ff-1.62V-70C and 1038 nA at fast_swapped (crossings.current, schematic). The fast corner itself reads 1038 nA as well (the same bench through a scratch configuration, schematic). The row applies at tt only, where it is met, so none of these is a failure against the specification. The draw is steady, between 1.02 and 1.06 uA in every half period at fast, so it is leakage. Which devices carry it has not been separated. The other points lie between 14.8 and 50.4 nA.
 
-The large figures are not a steady draw. In a rerun of the ff-1.98V-0C deck outside the benches, the current was 14 to 43 uA from 1 ms, where the average starts, until about 4 ms, and 50 nA from 4 to 6 ms. The same deck with a 0 V source in the supply of each block gave 50 nA over the whole average, so the figure depends on the state in which the run leaves its operating point. Which node holds that state has not been found. The current bench reads 6612 nA at the fast corner itself as well (``signoff sim signoff/haztrip.toml current --schematic --corner fast``), so until that state is found it can read microamperes at the ff process from its start-up alone.
+The first runs of the current bench read 6612 nA at fast and 13077 nA at ff-1.98V-0C. In those runs the output latch sat at its metastable point, with above and its complement both at 0.91 V, for a whole precharge, and drew 57 uA. The bench stepped through each falling clock edge with steps of up to 1 us, as the trip probes did before their step guide. It now writes its deck with corners of a step guide every 1 ns for 200 ns after each falling edge and every 0.5 ns for 12 ns after each rising edge, and the latch holds its state at every point. At tt the figure moved from 23.2 nA to 23.4 nA.
 
 Other findings
 --------------

@@ -188,6 +188,9 @@ Latch held at its metastable point by long time steps
 Output latch flipped during precharge by a long time step
    Once the decision bench timed code 8, it stopped at slow with "far-side decision before the fall at 289.0 us read low". After an above decision, both inputs of the NOR latch fall low while outp and outn are precharged, about 60 ns after the falling clock edge at slow, and the latch must hold. In one step of about 10 ns the Newton solve landed the latch in its other state, with no input asking for it. With corners of the step guide every 1 ns for 200 ns after each falling edge of the timed deck, the latch holds, and decision_time is 2.49 ns at slow (haztrip.sim.decision). The trip probes read the latch before their last precharge and the search logic samples it on the falling edge, so neither depends on the state held through precharge.
 
+Output latch held metastable through the current bench's precharge
+   The current bench read 6612 nA at fast. Over one precharge of its 1 kHz clock it drew 57 uA, with above and its complement both at 0.91 V, and over the others 1.02 to 1.06 uA. The deck stepped through each falling clock edge with steps of up to 1 us, and the Newton solve settled the NOR latch on its metastable point, where a step that long lets it stay. The bench now writes its deck with a step guide through every clock edge (every 1 ns for 200 ns after each falling edge, every 0.5 ns for 12 ns after each rising edge), and the latch holds. The fast corner then reads 1038 nA, all of it leakage at ff and 70 C, and typical 23.4 nA against 23.2 nA before (runs of the guided bench, schematic).
+
 Decision bench on the wrong code
    The timed deck of the decision bench never set the code and trim pins, so it timed code 0 at word 0. At slow that trip sits above the level meant to be 5 mV under the code-8 trip, and the bench stopped with "latch did not fall". The deck now sets code 8 and word 32, and checks that the far-side decision left the latch on the opposite rail before each timed edge.
 
