@@ -8,7 +8,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/haztrip_search.sv
 
-.PHONY: all rtl test unit signoff run clean
+.PHONY: all rtl test unit signoff run clean layout layout-plot
 
 all: rtl
 
@@ -27,8 +27,22 @@ build/rtl/haztrip_search_synth.v: $(RTL)
 unit: rtl
 	tclsh tests/all.tcl
 
+# Comparator layout from the device generators, and its plot
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/haztrip_comparator.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/layout/comparator.log 2>&1 \
+		|| { tail -20 build/layout/comparator.log; exit 1; }
+	grep '^comparator:' build/layout/comparator.log
+	test -s build/layout/haztrip_comparator.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # Every configuration, whole
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
@@ -39,6 +53,46 @@ test: rtl unit signoff
 # Whole circuit at typical, with the code found at each headroom
 run:
 	signoff sim signoff/haztrip.toml system --corner tt
+
+# Record runs outside CI on the schematics, three simulations at a time
+.PHONY: hysteresis pindrivers crossings
+RECORDS := build/records
+
+# Trip after an above and after a below decision, each 70 us after the other
+hysteresis:
+	printf '%s\n' \
+		'tt-0 HYSTERESIS_CODES=0,1,2,3,4,5 -- records/haztrip_records.toml hysteresis --schematic --corner tt' \
+		'tt-6 HYSTERESIS_CODES=6,7,8,9,10 -- records/haztrip_records.toml hysteresis --schematic --corner tt' \
+		'tt-11 HYSTERESIS_CODES=11,12,13,14,15 -- records/haztrip_records.toml hysteresis --schematic --corner tt' \
+		'slow HYSTERESIS_CODES=0,8,15 -- records/haztrip_records.toml hysteresis --schematic --corner slow' \
+		'fast HYSTERESIS_CODES=0,8,15 -- records/haztrip_records.toml hysteresis --schematic --corner fast' \
+		| bash records/sim.sh $(RECORDS)/hysteresis; status=$$?; \
+	tclsh records/report.tcl hysteresis $(RECORDS)/hysteresis && exit $$status
+
+# Trips of codes 0, 8 and 15 with inv_1 in place of buf_2 on every code and trim pin
+pindrivers:
+	for corner in tt slow fast; do \
+		for driver in buf_2 inv_1; do \
+			echo "$$corner-$$driver HAZTRIP_PIN_DRIVER=$$driver -- records/haztrip_records.toml codetrips --schematic --corner $$corner"; \
+		done; \
+	done | bash records/sim.sh $(RECORDS)/pindrivers; status=$$?; \
+	tclsh records/report.tcl pindrivers $(RECORDS)/pindrivers && exit $$status
+
+# Shortest benches at the other crossings of supply and temperature, and with swapped passives
+CROSSINGS := ff-1.62V-70C:fast:vdd=1.62:temp=70 ss-1.98V-0C:slow:vdd=1.98:temp=0 \
+	ss-1.62V-70C:slow:vdd=1.62:temp=70 ff-1.98V-0C:fast:vdd=1.98:temp=0 \
+	slow_swapped:slow_swapped fast_swapped:fast_swapped
+
+# The longest benches go first, so that the three lanes end together.
+crossings:
+	for bench in trip decision schmitt current; do \
+		for point in $(CROSSINGS); do \
+			name=$${point%%:*}; rest=$${point#*:}; corner=$${rest%%:*}; at=; \
+			case $$rest in *:*) at=" --at $$(echo $${rest#*:} | sed 's/:/ --at /')";; esac; \
+			echo "$$name-$$bench -- records/crossings.toml $$bench --schematic --corner $$corner$$at"; \
+		done; \
+	done | bash records/sim.sh $(RECORDS)/crossings; status=$$?; \
+	tclsh records/report.tcl crossings $(RECORDS)/crossings && exit $$status
 
 clean:
 	rm -rf build spec
