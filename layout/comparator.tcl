@@ -101,22 +101,27 @@ set middle_unit s
 
 # Stripe order by segment, bottom up, with "-" for an empty track. Nets not
 # listed go below in name order. The drains, the latch outputs and their
-# neighbours are mirrored so that both sides see the same wiring load.
+# neighbours are mirrored so that both sides see the same wiring load. The
+# latch outputs also keep four tracks from the drains, because even matched
+# coupling between a latch output and a drain raises the trip, by about
+# 3 mV per femtofarad on each side.
 array set stripe_order {
     array  {sense_on veh ds cs dr vstore ref_on}
-    bottom {clk vss - - cs - ds - outp - outn - dr}
-    latch_up {vstore - clk - ds - outp outn - dr -}
+    bottom {clk vss - cs ds - - - outp - outn - - - dr}
+    latch_up {vstore clk ds - - - outp outn - - - dr}
 }
 
 # Trunks of the latch nodes and their neighbours sit at mirrored places, clear
 # of every other trunk, because a few tenths of a femtofarad more coupling to
 # one latch output than to the other moves the trip by millivolts. The common
-# source trunk is kept well away from them.
-array set trunk_place {ds -2.0 dr 2.0 outp -4.0 outn 4.0 clk 0.0 cs -25.0}
+# source trunk is kept well away from them, and vss guards run on either side
+# of each latch output trunk.
+array set trunk_place {ds -2.0 dr 2.0 outp -4.5 outn 4.5 clk 0.0 cs -25.0}
 set sensitive {ds dr outp outn clk}
 set trunk_clearance 3.0
-set drain_extra 8.0
-set guard_place {-6.0 6.0}
+set guard_place {-6.0 -3.25 3.25 6.0}
+set plate_length 9.5
+array set output_stub {outp 3.0 outn 0.0}
 
 # Wiring grid in um
 set finger_max 4.0
@@ -790,7 +795,8 @@ foreach entry [lsort -real -index 0 $ranked] {
     }
 }
 
-# Guard the latch trunks with vss on metal3, tied to the bottom vss stripe
+# Guard the latch output trunks on both sides with vss on metal3, tied to the
+# bottom vss stripe
 set guard_y [stripe_y [lindex $segment_data 0 1] [dict get [lindex $segment_data 0 3 0 7] vss]]
 set guard_top 0.0
 foreach trunk $trunks {
@@ -801,32 +807,50 @@ foreach x $guard_place {
     add_span "0/0/vss" $x
 }
 
-# Give the drains and the input gates of both sides the same stripe reach in
-# every array row, and take ds further still, because the reference units are
-# many and small and load dr with more wiring than the sense units load ds
+# Match the stripe reach of the drains and of the input gates in every array
+# row. The many small reference units load dr with more wiring than the sense
+# units load ds, so ds runs on to the row ends.
 set level_index 0
 foreach level $segment_data {
     lassign $level kind base height segments
     lassign [lindex $segments 0] name full left right
     if {$name eq "array"} {
-        foreach {sense reference} {ds dr veh vstore} {
+        foreach pair {{ds dr} {veh vstore}} {
             set reach 0.0
-            foreach net [list $sense $reference] {
+            foreach net $pair {
                 lassign [dict get $stripe_spans "$level_index/0/$net"] low high
                 set reach [expr {max($reach, -$low, $high)}]
             }
-            if {$sense eq "ds"} {
-                dict set stripe_spans "$level_index/0/dr" [list [expr {-$reach}] $reach]
-                set reach [expr {min($reach + $drain_extra, -$left - 0.6, $right - 0.6)}]
-                dict set stripe_spans "$level_index/0/ds" [list [expr {-$reach}] $reach]
-            } else {
-                foreach net [list $sense $reference] {
-                    dict set stripe_spans "$level_index/0/$net" [list [expr {-$reach}] $reach]
-                }
+            foreach net $pair {
+                dict set stripe_spans "$level_index/0/$net" [list [expr {-$reach}] $reach]
             }
         }
+        set reach [expr {min(-$left, $right) - 0.6}]
+        dict set stripe_spans "$level_index/0/ds" [list [expr {-$reach}] $reach]
     }
     incr level_index
+}
+
+# Mirror the reach of the bottom common source stripe, which lies beside ds
+lassign [dict get $stripe_spans "0/0/cs"] low high
+set reach [expr {max(-$low, $high)}]
+dict set stripe_spans "0/0/cs" [list [expr {-$reach}] $reach]
+
+# Run the bottom ds stripe out to a plate over vss metal1 on either side, for
+# the rest of the wiring that the reference units add to dr
+lassign [lindex $segment_data 0] kind base height segments
+lassign [lindex $segments 0] name full left right
+set plate_inner [expr {max(-$left, $right) + 1.0}]
+set plate_outer [expr {$plate_inner + $plate_length}]
+add_span "0/0/ds" [expr {-$plate_outer}]
+add_span "0/0/ds" $plate_outer
+foreach side {-1 1} {
+    set x1 [expr {$side * $plate_inner}]
+    set x2 [expr {$side * $plate_outer}]
+    rect metal2 [expr {min($x1, $x2)}] [expr {$base + 1.1}] [expr {max($x1, $x2)}] [expr {$base + $height - 0.4}]
+    set x1 [expr {$side * ($plate_inner - 0.5)}]
+    set x2 [expr {$side > 0 ? $ring_right : $ring_left}]
+    rect metal1 [expr {min($x1, $x2)}] [expr {$base + 0.95}] [expr {max($x1, $x2)}] [expr {$base + $height - 0.2}]
 }
 
 # Draw stripes on metal2
@@ -860,6 +884,22 @@ foreach trunk $trunks {
         via2_at $x [lindex $member 5]
     }
     if {![dict exists $trunk_of $net]} {dict set trunk_of $net [list $x $low_y $high_y]}
+}
+
+# Stubs on metal2 off the latch output trunks, out through the gap between the
+# line drivers, take up the last tenths of a femtofarad between outp and outn
+foreach level $segment_data {
+    lassign $level kind base height segments
+    if {$kind eq "n" && [lindex $segments 0 0] eq "code_0_1"} {
+        set stub_y [expr {$base + $height / 2.0}]
+    }
+}
+foreach {net side} {outp -1 outn 1} {
+    if {$output_stub($net) <= 0.0} {continue}
+    set x [lindex [dict get $trunk_of $net] 0]
+    set end [expr {$x + $side * $output_stub($net)}]
+    rect metal2 [expr {min($x, $end)}] [expr {$stub_y - 0.13}] [expr {max($x, $end)}] [expr {$stub_y + 0.13}]
+    via2_at $x $stub_y
 }
 
 # Taps under every level, and wells over the p levels
