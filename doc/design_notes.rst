@@ -155,6 +155,18 @@ Drift against the latch and switch sizes
 
    The drift stays open. It needs an input stage whose overdrive does not follow V_STORE and the thresholds, which is a change of topology.
 
+Drawn comparator
+----------------
+
+One-sided decisions from unmatched wiring
+   The first clean drawing passed DRC and LVS, but extracted it always decided the same way. 10 fF of coupling between ds and outn, from the order of the stripes, had nothing to match it on the other side. Mirrored stripe orders, mirrored trunk positions for ds, dr, outp, outn and clk with vss guard lines beside them, and flipped devices on the right-hand side fixed it.
+
+Extracted trip 20 mV high
+   The next drawing put the code-8 trip at word 32 at 120.5 mV at slow against 100.1 mV on the schematic (decision bench). Removing groups of wiring capacitors from the extracted netlist traced it to the latch outputs. outp and outn carried 29.2 fF and 32.4 fF, and each had 5 to 7 fF of coupling to the drains, which the decision moves by a volt. With the outputs four tracks from the drains, vss guards on both sides of each output trunk, a balancing stub on outp, and metal plates that bring ds up to dr (373.9 fF and 374.0 fF), the extracted trip sits 2.2 mV above the schematic's at slow and 4.0 mV above at typical.
+
+Extracted step raised by the output coupling
+   With the trip centred, the extracted mean step was still 11.1 mV at typical and 13.4 mV at fast, and the step into code 9 at fast was 15.3 mV against the 15 mV limit (haztrip.sim.trip, extracted). At fast, removing only the four couplings between the outputs and the drains brought the steps of codes 0 to 3 from 14.6, 12.0 and 14.1 mV to 13.1, 10.5 and 12.9 mV, and removing the capacitance of the units' internal nodes evened them out at 13.7, 13.5 and 13.3 mV; with no wiring at all they were 12.0, 12.0 and 11.8 mV (runs of the trip search on copies of the extracted netlist). The base units are now 8.91 um wide instead of 8 um, with their switches and pull-ups in proportion, which brings the extracted mean step to 10.04 mV at typical, 8.49 mV at slow and 12.08 mV at fast, with every step between 7.37 and 13.45 mV (haztrip.sim.trip, extracted). The odd steps stay about 1 to 2 mV larger than the even ones at typical and fast.
+
 Schmitt detector and level shifter
 ----------------------------------
 
@@ -263,4 +275,8 @@ Pin drivers
         - -0.034, 0.030, -0.128
 
 Trip that rises with the time since the last decision
-   A trip found 70 us after a decision lies above the trip found 1 us after one at the same headroom, and by more at the higher codes. At codes 0, 8 and 15 the difference is 0.15, 1.23 and 2.73 mV at typical, -0.13, 0.43 and 0.24 mV at slow, and -0.33, 2.30 and 5.44 mV at fast (quick and settled trips of haztrip_records.hysteresis). The trip, trim and system benches decide 1 us or 10 us apart, while the monitor decides at 1 kHz. The cause has not been shown. The decision bench times its decisions against the quick trip, so its rising decision has only 2.6 to 4.6 mV of overdrive at the crossings of doc/crossings.rst.
+   A trip found 70 us after a decision lies above the trip found 1 us after one at the same headroom, and by more at the higher codes. At codes 0, 8 and 15 the difference is 0.15, 1.23 and 2.73 mV at typical, -0.13, 0.43 and 0.24 mV at slow, and -0.33, 2.30 and 5.44 mV at fast (quick and settled trips of haztrip_records.hysteresis). The trip, trim and system benches decide 1 us or 10 us apart, while the monitor decides at 1 kHz. The decision bench times its decisions against the quick trip, so its rising decision has only 2.6 to 4.6 mV of overdrive at the crossings (the crossings record).
+
+   2 ns before the decision edge at code 15 at fast, the common source sits at 1.523 V 1 us after a decision and at 1.672 V 70 us after one, the source of an on sense unit at 1.517 V and 1.665 V, and the source of an off bit-3 partner at 1.578 V and 1.726 V (one quick and one settled probe at 205 mV, a scratch bench on the hysteresis fixture, schematic). With the tail off, these nodes float through the precharge and charge up through the input units, ever more slowly, so their level at the next edge depends on the time since the last decision. The sources of off units give their charge back to the drains during the decision, and the difference grows with the number of partners that are off.
+
+   One change was tried on a copy of the schematic: every switch moved from the source to the drain of its unit, so that the source of every unit stays on the common source and an off unit's floating node gives its charge to the common source, not to a drain. At fast the trip 70 us after a decision then lay 0.56, 1.03 and 0.56 mV above the quick trip at codes 0, 8 and 15, against -0.33, 2.30 and 5.44 mV (hysteresis bench at fast, codes 0, 8 and 15, schematic). The same copy had steps of 5.9 to 7.2 mV and a bow of 2.5 mV at typical, with code 8 at 75.6 mV at word 32 (trip bench at tt), because the switches no longer degenerate the units. The bases must be sized again for that circuit, and the layout wired again, so the change is not in this release.

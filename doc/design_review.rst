@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. They were made before the seeded windows of the trip and trim-range searches were narrowed to their present widths, which moves a trip by 0.2 mV or less (run haztrip in the README has the figures of the committed benches).
+The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 24 were met while the corners and mismatch were closed and the comparator was drawn. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Runs made before the latest changes of the benches or the circuit say so. Run haztrip in the README has the figures of the committed benches.
 
 .. list-table::
    :header-rows: 1
@@ -55,45 +55,80 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 9
      - CI time of the trip searches. About 9,100 CPU seconds of trip searches at 1 s a transient.
      - medium
-     - Each search window is seeded from the neighbouring trip, the untrimmed trips have a bench of their own at typical only, one transient is timed by the trip bench (transient_s, 2.6 s at typical in haztrip.sim.trip) and the searches are sized from it.
-     - wall time of the CI run, recorded in the README
+     - Each search window is seeded from the neighbouring trip, and after the second trip of a curve or a trim walk each window is centred on the last step and reaches 1.55 mV either side, so four probes reach 0.2 mV. Each probe decides 100 ns after its operating point and again one period later, and stops 100 ns after that, where it used to idle for 0.5 us on either side. A probe takes 522 time points instead of 685, and the trim-range walk at fast 264 probes instead of 325, with its figures within 0.13 mV of the former bench (trimrange at fast, and trip at tt within 0.2 mV of run haztrip of the former benches, schematic). The untrimmed trips have a bench of their own at typical only, and one transient is timed by the trip bench (transient_s).
+     - wall time of the CI run, recorded in the README; search tests of the bench library
    * - 10
      - Hysteresis from the output latch. The NAND set-reset latch loaded outp and outn differently in its two states, so the trip after an above decision was 7.7 mV lower than after a below decision at code 0 (review run). The two decisions of each trip probe then landed anywhere in a 7 mV band, and the steps of run haztrip were uneven.
      - high
-     - Identical minimum inverters on outp and outn ahead of a NOR set-reset latch, so both outputs carry the same load in either state. Re-measured as the difference between the trip after a below decision and after an above decision, 70 us apart with the clock stopped: -0.024 mV at code 0, -0.025 mV at code 8 and -0.025 mV at code 15 at typical (runs of the bench fixture outside the benches, schematic). The make target that repeats this over codes and corners is not built yet.
-     - trip bench (steps of 9.5 to 10.2 mV at typical, haztrip.sim.trip)
+     - Identical minimum inverters on outp and outn ahead of a NOR set-reset latch, so both outputs carry the same load in either state. ``make hysteresis`` finds each trip 70 us after a decision 50 mV above it and 70 us after one 50 mV below it. All 16 codes at typical lie within -0.035 and +0.028 mV, and codes 0, 8 and 15 within -0.128 and +0.299 mV at slow and fast (haztrip_records.hysteresis, schematic), against the aim of 0.5 mV. The former 2/0.3 um latch pair gave 0.613 mV at code 0 at fast.
+     - ``make hysteresis``; the decision bench fails when the hysteresis exceeds 5 mV (finding 18)
    * - 11
      - Unequal sag of the switch lines. The sense code and trim switches hung on the pins and the partners on inverters of one size, so lines with more switches sagged more at the clock edge and bit 3 lost weight. The trips followed the cells that drive the pins (review run with inv_1 in place of buf_2).
      - high
-     - Every switch line is driven from V_STORE inside the comparator. The code and trim pins enter through minimum inverters, and each line driver is a third as wide as the switches on its line, so every line sags by the same fraction. The base lines are held on by PMOS sized the same way. The run with inv_1 on every pin is not built yet, so the claim that the trips no longer follow the pin drivers is not measured.
-     - trip bench (the 7 to 8 step at every corner)
+     - Every switch line is driven from V_STORE inside the comparator. The code and trim pins enter through minimum inverters, and each line driver is a third as wide as the switches on its line, so every line sags by the same fraction. The base lines are held on by PMOS sized the same way. With inv_1 in place of buf_2 on all ten pins, the trips of codes 0, 8 and 15 move by 0.128 mV at most over the three corners (haztrip_records.codetrips, schematic), against the 0.5 mV allowed.
+     - ``make pindrivers``; trip bench
    * - 12
      - The decision bench timed the wrong code. Its timed deck left every pin low, so at slow the level meant to be 5 mV below the code-8 trip was above the code-0 trip and the bench stopped with "latch did not fall".
      - high
-     - The timed deck sets code 8 and trim word 32, checks that the far-side decision has left the latch on the opposite rail both once it has latched and just before the timed edge, and guides the time step through every rising edge and through 200 ns of each precharge, where a long step had flipped the output latch (design notes). decision_time is 2.49 ns at slow (haztrip.sim.decision).
-     - decision bench
+     - The timed deck sets code 8 and trim word 32, checks that the far-side decision has left the latch on the opposite rail both once it has latched and just before the timed edge, and guides the time step through every rising edge and through 200 ns of each precharge, where a long step had flipped the output latch (design notes). decision_time is 2.51 ns at slow on the schematic (haztrip.sim.decision) and 3.21 ns on the extracted comparator (``signoff run signoff/comparator.toml`` before CI, extracted).
+     - decision bench, in both configurations
    * - 13
      - Bow. With equal partners the weight of bit 0 fell from 15.1 mV at code 0 to 10.1 mV at code 14 at typical (run haztrip of the first circuit).
      - medium
-     - Partners three units wide, the ratio chosen from the trip curves of variants with ratios of 2, 3 and 3.5 (design notes). The trips lie within 1.1 mV of the line through codes 0 and 15 at typical, 0.6 mV at slow and 1.1 mV at fast, computed from the 16 trips that haztrip.sim.trip prints. The trip bench does not print bow_mv yet.
-     - trip bench
+     - Partners three units wide, the ratio chosen from the trip curves of variants with ratios of 2, 3 and 3.5 (design notes). The trip bench prints bow_mv, the largest distance of the 16 trips from the line through codes 0 and 15: 1.14 mV at typical, 1.63 mV at slow and 1.36 mV at fast on the schematic (haztrip.sim.trip), against the 3 mV budget. At the crossings it reaches 3.06 mV at ff, 1.98 V and 0 C (crossings.trip).
+     - trip bench (bow_mv at every corner); bow tests of the bench library
    * - 14
      - Step and mid-scale off centre, and a wide offset spread. The code-8 trip at word 32 was 75 mV at typical, so the trim words found with mismatch were 0 to 17 of 63, and across the untrimmed samples at typical the code-8 trip spread with a sigma near 9 mV.
      - medium
-     - The sense and reference bases (195 um and 116 um) set the mean step to 9.8 mV and the code-8 trip at word 32 to 108.1 mV at typical, 99.8 mV at slow and 115.9 mV at fast (haztrip.sim.trip), so the trim words sit near the middle of the range at every corner. The latch pair is 2/0.3 um, four times the gate area of the first. The trim words found over the 8 samples are 33 to 43 at typical, 28 to 41 at slow and 35 to 44 at fast (haztrip.sim.trim). The untrimmed error over the same samples at typical is 2.4 to 26.5 mV (haztrip.sim.untrimmed), within the 30 mV of the stretch row. The sources of the remaining spread have not been separated yet.
-     - trim and untrimmed benches
+     - The sense and reference bases (195 um and 116 um) set the mean step near 10 mV and the code-8 trip at word 32 to 110.1 mV at typical, 100.1 mV at slow and 119.8 mV at fast (haztrip.sim.trip, schematic). The spread came from the latch NMOS pair: with its mismatch removed on a copy, the code-8 sigma over the 8 samples at typical fell from 6.6 mV to 0.54 mV, while the latch PMOS, the switches and the precharge devices each moved a sample by 0.9 mV at most (design notes). The pair is now 8/0.3 um with a 16/0.3 um PMOS pair, which halves the sigma to 3.0 mV with the step kept at 9.9 mV. The trim words found over the 8 samples are 35 to 40 at typical, 30 to 36 at slow and 38 to 42 at fast, and the untrimmed error at typical is 8.7 to 18.1 mV (haztrip.sim.trim and haztrip.sim.untrimmed, schematic).
+     - trim bench (trim_word at every corner), untrimmed bench
    * - 15
      - Gain drift beyond the budget. With findings 10, 11 and 13 fixed the mean step moved by -17% at slow and +19% at fast (review runs), so code 0 kept about 14 mV of error after the trim before mismatch.
      - medium
-     - Not fixed yet. The mean step is 9.8 mV at typical, 8.2 mV at slow (-17%) and 11.7 mV at fast (+19%) (haztrip.sim.trip). An input stage whose overdrive does not follow V_STORE and the thresholds has not been tried. trip_error_trimmed is met, with 6.0 mV at typical, 16.6 mV at slow and 14.8 mV at fast over the 8 samples (haztrip.sim.trim), but without the margin of a 15 mV aim at slow.
+     - Open. The step is the headroom that balances a 2.3% change of the side currents, which sets an input overdrive near 0.9 V, and that overdrive follows V_STORE (about 9% for a 10% change), temperature and process (about 5% each). The mean step is 10.0 mV at typical, 8.27 mV at slow (-17.3%) and 12.06 mV at fast (+20.6%) on the schematic (design notes). Larger latch pairs and switches of half or twice the width did not reduce it. trip_error_trimmed is met, at 0.9 to 2.4 mV at typical, 13.1 to 15.3 mV at slow and 13.1 to 15.9 mV at fast over the 8 samples (haztrip.sim.trim, schematic), short of the 15 mV aimed at. An input stage whose overdrive does not follow V_STORE and the thresholds, which changes the topology, has not been tried.
      - trip and trim benches at every corner
    * - 16
      - Trim step at the bit-5 carry. 6.9 mV at typical and 9.1 mV at fast against a nominal 2 mV (run haztrip, trimrange).
      - medium
-     - The trim lines are driven inside the comparator like the code lines (finding 11) and the trip probes no longer carry the latch hysteresis (finding 10). The largest trim step is 2.5 mV at typical, 2.8 mV at slow and 3.4 mV at fast (haztrip.sim.trimrange). The trim unit was widened from 0.62 um to 0.84 um so that the span reaches 40 mV either side at slow.
+     - The trim lines are driven inside the comparator like the code lines (finding 11) and the trip probes no longer carry the latch hysteresis (finding 10). trim_step is met at every corner, with the largest trim step 2.85 mV at slow on the schematic (haztrip.sim.trimrange) and the figures of run haztrip in the README. The trim unit was widened from 0.62 um to 0.84 um so that the span reaches 40 mV either side at slow.
      - trimrange bench at every corner
    * - 17
      - A comment that was not true. The level shifter's clear input was commented as matching the set input, but it is 1/0.15 um against 2/0.5 um.
      - low
      - The comment now gives the reason for its size.
      - read in the netlist
+   * - 18
+     - The decision bench was blind to hysteresis between its trips. Its own trip comes from probes whose first decision follows the operating point, so it can lie midway between the trips after either side, and the timed decisions passed with up to 10 mV of hysteresis. A copy of the schematic with 6 mV of hysteresis added at the input passed with 1.84 ns.
+     - medium
+     - The bench also finds the trip 70 us after an above decision and decides 5 mV either side of it, each 70 us after a below decision, and a wrong side ends it with an error. The 6 mV copy fails and a 4 mV copy passes. decision_time is unchanged by the check (design notes).
+     - decision bench
+   * - 19
+     - Trip that rises with the time since the last decision. A trip found 70 us after a decision lies above the one found 1 us after, by 0.15, 1.23 and 2.73 mV at codes 0, 8 and 15 at typical and by -0.33, 2.30 and 5.44 mV at fast (haztrip_records.hysteresis, schematic). The trip, trim and system benches decide 1 us or 10 us apart, while the monitor decides at 1 kHz.
+     - high
+     - Open, and listed in signoff/pending. The common source and the sources of the units float while the clock is low, and recharge through the input units ever more slowly after each decision. 2 ns before the decision edge at code 15 at fast, the common source sits at 1.523 V 1 us after a decision and at 1.672 V 70 us after one, and the source of an off bit-3 partner at 1.578 V and 1.726 V (one quick and one settled probe at 205 mV, scratch bench on the hysteresis fixture, schematic). The difference grows with the number of reference partners that are off (24 units at code 8, 45 at code 15), which points at the charge that the sources of the off units give back to the drains during the decision. A fix needs a defined level on the common source and on the source of every off unit through the precharge, which adds devices to every switched unit and changes the topology. Switches moved to the drains of the units cut the difference at fast to 1.03 mV at most on a copy, but cut the step by a third, so the bases and the layout must be sized again (design notes). Until then the trips hold at the clock of the benches (1 us and 10 us between decisions), and you must trim at the clock you run.
+     - hysteresis bench (quick and settled trips); open item in signoff/pending
+   * - 20
+     - Supply current bench stepping over the precharge. The current bench read 6612 nA at fast and 13077 nA at ff, 1.98 V and 0 C (crossings.current, schematic), because with steps of up to 1 us at each falling clock edge the output latch sat at its metastable point, both outputs at 0.91 V, for a whole precharge and drew 57 uA.
+     - medium
+     - The current bench is now a command bench that writes its deck with a step guide through every clock edge, and the latch holds its state. supply_current is 23.4 nA at typical (run of the guided bench, schematic). At ff and 70 C the monitor leaks about 1 uA (1038 nA at fast, 484 nA at ff, 1.62 V and 70 C), which the row, judged at typical, does not cover (crossings record).
+     - current bench; ``make crossings``
+   * - 21
+     - Extracted trip moved by the wiring. The first drawn comparator put the code-8 trip at word 32 about 20 mV above the schematic's at slow (120.5 mV against 100.1 mV, decision bench), because outp and outn carried 29.7 fF and 31.8 fF of wiring and ds and dr 293 fF and 348 fF. Its first clean drawing always decided one way, from 10 fF of unmatched coupling between ds and outn.
+     - high
+     - The latch outputs now run four stripe tracks from the drains, with vss guards beside their trunks, and every mirrored pair of nets is balanced in the drawing: outp and outn carry 32.23 fF and 32.31 fF, each pair of their couplings agrees within 0.15 fF, and ds and dr carry 373.9 fF and 374.0 fF, with 115.7 fF and 115.9 fF to the common source. That put the extracted code-8 trip 2.2 mV above the schematic's at slow and 4.0 mV above at typical. The coupling left between the outputs and the drains (about 9 fF) still raised the mean step by about a tenth, to 11.1 mV at typical and 13.4 mV at fast, where one step reached 15.3 mV against the 15 mV limit. Removing groups of wiring capacitors from the extracted netlist showed that this coupling sets the gain, and that the capacitance of the units' internal nodes makes odd steps larger than even ones. The base units were widened from 8 um to 8.91 um, with their switches and pull-ups in proportion, so that the extracted mean step is 10.04 mV at typical, 8.49 mV at slow and 12.08 mV at fast, with steps of 8.64 to 11.32, 7.37 to 9.67 and 10.70 to 13.45 mV (haztrip.sim.trip, extracted).
+     - decision bench in signoff/comparator.toml, and every comparator bench of signoff/haztrip.toml, which simulates the extracted comparator
+   * - 22
+     - Comparator area over its budget. The drawn comparator covers 11,465 um2 against the plan's 4,000 um2, because about 40% of the array height is stripe tracks and substrate taps.
+     - low
+     - Not fixed. The budget is the plan's, not a limit of the specification. Sharing taps between flipped row pairs would save about 7%, and reaching the budget needs another wiring scheme for the array.
+     - haztrip_comparator.area_um2 in run comparator
+   * - 23
+     - The slow 14-to-15 step follows the common-source capacitance. On copies with the former latch pair at slow, the steps are 7.59 to 8.48 mV with all five estimated wire loads, 7.87 to 9.53 mV with none, and 7.96 to 8.50 mV with only the 10 fF on the common source (trip bench, schematic).
+     - low
+     - The estimated wire loads are gone, and the drawn comparator's own capacitance on the common source sets this step in every bench. trip_step_max and trip_step_min are met with it (run haztrip in the README).
+     - trip bench at slow, extracted
+   * - 24
+     - Decision bench overdrive at the crossings. Because of finding 19, the rising "5 mV" decision of the decision bench has only 2.6 to 4.6 mV of overdrive against the trip 70 us after a decision at the crossings.
+     - low
+     - Not changed. decision_time stays under 3 ns against 1000 ns at every point (crossings.decision), so the figure does not depend on it.
+     - decision bench at the crossings

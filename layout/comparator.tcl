@@ -7,15 +7,15 @@ array set size {
     unit_switch          {nfet 2     0.15}
     partner_input        {lvt  3     2}
     partner_switch       {nfet 6     0.15}
-    base_input           {lvt  8     2}
-    base_switch          {nfet 16    0.15}
+    base_input           {lvt  8.91  2}
+    base_switch          {nfet 17.8  0.15}
     trim_input           {lvt  0.84  2}
     trim_switch          {nfet 1.68  0.15}
     sense_dummy          {lvt  3.92  2}
     sense_dummy_switch   {nfet 7.84  0.15}
     row_dummy            {lvt  2     2}
-    base_sense_up        {pfet 130   0.15  5.3}
-    base_ref_up          {pfet 77.3  0.15  5.3}
+    base_sense_up        {pfet 144.4 0.15  5.3}
+    base_ref_up          {pfet 85.7  0.15  5.3}
     code0_in_up          {pfet 0.84  0.15}
     code0_in_down        {nfet 0.42  0.15}
     code0_copy_up        {pfet 0.84  0.15}

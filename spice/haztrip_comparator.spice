@@ -12,10 +12,10 @@ xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=
 xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with the unit
 .ends haztrip_comparator_partner
 
-* base unit, eight units as one device
+* base unit, 8.91 units as one device
 .subckt haztrip_comparator_base d g cs en vss
-xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ always on, matches the delay of the code switches
+xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=8.91 l=2 as=2.584 ad=2.584 ps=18.4 pd=18.4 $ 8.91 um, so the drawn comparator keeps a 10 mV step with its wiring
+xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=17.8 l=0.15 as=5.162 ad=5.162 ps=36.18 pd=36.18 $ always on, matches the delay of the code switches
 .ends haztrip_comparator_base
 
 * trim unit
@@ -32,8 +32,8 @@ xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps
 * whatever cell drives the pin.
 
 * base lines, always on
-xbase_sense_up sense_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=130 l=0.15 as=37.7 ad=37.7 ps=260.6 pd=260.6 $ 390 um of switches
-xbase_ref_up ref_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=77.3 l=0.15 as=22.42 ad=22.42 ps=155.2 pd=155.2 $ 232 um of switches
+xbase_sense_up sense_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=144.4 l=0.15 as=41.88 ad=41.88 ps=289.4 pd=289.4 $ 433 um of switches
+xbase_ref_up ref_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=85.7 l=0.15 as=24.85 ad=24.85 ps=172 pd=172 $ 257 um of switches
 
 * code bit 0
 xcode0_in_up code0_n code0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
@@ -111,9 +111,10 @@ xtrim5_in_down trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.
 xtrim5_line_up trim5_on trim5_n vstore vstore sky130_fd_pr__pfet_01v8 w=17.92 l=0.15 as=5.197 ad=5.197 ps=36.42 pd=36.42 $ 53.76 um of switches
 xtrim5_line_down trim5_on trim5_n vss vss sky130_fd_pr__nfet_01v8 w=8.96 l=0.15 as=2.598 ad=2.598 ps=18.5 pd=18.5
 
-* Size the sense base at 195 um against the 116 um reference base. The total
-* width sets the mean step near 10 mV, and the difference puts code 8 near
-* 100 mV at trim word 32 at typical, in the middle of the trim span.
+* Size the sense base at 216.8 um against the 128.7 um reference base. The total
+* width sets the mean step of the drawn comparator near 10 mV, since its wiring
+* raises the step of the bare devices by about a tenth, and the difference puts
+* code 8 near 110 mV at trim word 32 at typical, inside the trim span.
 
 * sense base, gates on V_EH
 xsense_base0 ds veh cs sense_on vss haztrip_comparator_base
@@ -262,8 +263,10 @@ xtrim5_30 dr vstore cs trim5_on vss haztrip_comparator_trim
 xtrim5_31 dr vstore cs trim5_on vss haztrip_comparator_trim
 
 * drain-capacitance dummy, switched off
-* The reference side holds 213.92 um of input devices and the sense side 210 um.
-xsense_dummy ds veh sense_dummy vss sky130_fd_pr__nfet_01v8_lvt w=3.92 l=2 as=1.137 ad=1.137 ps=8.42 pd=8.42 $ makes up the difference
+* It was sized when the sides held 213.92 um (reference) and 210 um (sense) of
+* input devices. With the wider base units the sense side holds 231.84 um
+* against 226.66 um, and the drawing balances the drain wiring instead.
+xsense_dummy ds veh sense_dummy vss sky130_fd_pr__nfet_01v8_lvt w=3.92 l=2 as=1.137 ad=1.137 ps=8.42 pd=8.42 $ kept from the first sizing
 xsense_dummy_switch sense_dummy vss cs vss sky130_fd_pr__nfet_01v8 w=7.84 l=0.15 as=2.274 ad=2.274 ps=16.26 pd=16.26
 
 * tail

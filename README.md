@@ -2,7 +2,7 @@
 
 Haztrip is a reference-free headroom monitor for an indoor-photovoltaic power manager on SKY130. It tells the power manager how far the harvester node V_EH sits below the store V_STORE, as a 4-bit code whose sixteen trip points are meant to lie 10 mV apart from 20 to 170 mV of V_STORE − V_EH. A clocked comparator compares V_EH with V_STORE directly. Its offset, and so its trip point, is set by binary-sized input units that the code moves onto the sense side, so the monitor needs no reference voltage and no divider, and the trip follows V_STORE by construction. A 6-bit trim word on pins removes the residual offset at one code.
 
-This release holds transistor schematics of every block, the search logic, and the benches. Nothing is drawn yet, and several rows of the specification are still open (see [Status](#status)).
+This release holds transistor schematics of every block, the drawn comparator, the search logic, and the benches. Every bench simulates the comparator as extracted from its layout and the other blocks as schematics. Several rows of the specification are still open (see [Status](#status)).
 
 ## Block diagram
 
@@ -26,10 +26,11 @@ Every block but the Schmitt detector runs from V_STORE. The Schmitt detector run
 
 | Block | File | Topology |
 | --- | --- | --- |
-| Comparator | spice/haztrip_comparator.spice | StrongARM latch with NMOS inputs. Low-threshold input units (nfet_01v8_lvt, W = 1 um, L = 2 um), each with its own source switch. Sense side (gates on V_EH): a 195 um base and code units of 1, 2, 4 and 8. Reference side (gates on V_STORE): a 116 um base, a partner of three units for every code unit that conducts while its bit is low, and trim units (0.84 um) of 1 to 32. Every switch line is driven inside the block from V_STORE by an inverter sized with the switches on its line. An off dummy equalises the drain capacitance, and 1.4 pF of MOS capacitance on each drain sets the integration time. |
+| Comparator | spice/haztrip_comparator.spice | StrongARM latch with NMOS inputs. Low-threshold input units (nfet_01v8_lvt, W = 1 um, L = 2 um), each with its own source switch. Sense side (gates on V_EH): a 216.8 um base and code units of 1, 2, 4 and 8. Reference side (gates on V_STORE): a 128.7 um base, a partner of three units for every code unit that conducts while its bit is low, and trim units (0.84 um) of 1 to 32. Every switch line is driven inside the block from V_STORE by an inverter sized with the switches on its line. The latch pair is 8/0.3 um (NMOS) and 16/0.3 um (PMOS), and 1.4 pF of MOS capacitance on each drain sets the integration time. |
 | Output latch | spice/haztrip_latch.spice | identical inverters on both precharged outputs, then a NOR set-reset latch, so the comparator sees the same load in either state |
 | Schmitt detector | spice/haztrip_schmitt.spice | threshold-voltage referenced detector (thick-oxide NMOS against a native load, with a flag-switched boost load for hysteresis) followed by a six-transistor Schmitt inverter and two inverters, all on V_EH |
 | Level shifter | spice/haztrip_level_shifter.spice | current-mirror shifter enabled by ls_en, which cuts its own branch once switched and holds a low output when disabled or when both inputs are low |
+| Comparator layout | layout/comparator.tcl | Magic script that places the kit's device generators in a common-centroid array (every unit group mirrored through the array centre, trim units spread across it, dummies at the row ends, a substrate ring) with the drivers, tail, capacitors and latch pair beside it, and wires it with its own stripes |
 | Top | spice/haztrip.spice | instances only |
 | Search | rtl/haztrip_search.sv | counter and small state machine, synthesisable |
 
@@ -64,12 +65,17 @@ haztrip_search runs on the comparator clock. It samples above and moves the code
 
 ## Using it
 
-You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys (with read_slang), Tcl, and `signoff`, the project's sign-off command. The kit is taken from `$PDK_ROOT` (default /opt/pdk) with `PDK=sky130A`.
+You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys (with read_slang), Magic, Netgen, KLayout, Tcl, and `signoff`, the project's sign-off command. The kit is taken from `$PDK_ROOT` (default /opt/pdk) with `PDK=sky130A`.
 
 | Command | What it does |
 | --- | --- |
 | `make test` | builds the logic, runs the unit tests of the bench library and the logic, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the comparator into build/layout/haztrip_comparator.gds (`make test` runs it first) |
+| `make layout-plot` | draws doc/comparator_layout.png from that layout |
 | `make run` | the whole circuit with its search logic at the typical corner (the system bench) |
+| `make hysteresis` | each trip 70 us after a decision above it and 70 us after one below it: 16 codes at typical, codes 0, 8 and 15 at slow and fast |
+| `make pindrivers` | the trips of codes 0, 8 and 15 with inv_1 in place of buf_2 on every code and trim pin, at the three corners |
+| `make crossings` | the trip, decision, schmitt and current benches at the crossings of supply and temperature and with swapped passives |
 | `signoff sim signoff/haztrip.toml BENCH --corner tt` | one bench at one corner while you work |
 
 `make test` is the test command that CI runs (`.ci/run`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which CI prints before and after its run.
@@ -78,16 +84,16 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 
 | Bench | What it runs | Figures |
 | --- | --- | --- |
-| trip | comparator and latch, trim word 32, the 16 trips | step_min_mv, step_max_mv, trip_code0_mv … trip_code15_mv, transient_s |
+| trip | comparator and latch, trim word 32, the 16 trips | step_min_mv, step_max_mv, bow_mv, trip_code0_mv … trip_code15_mv, transient_s |
 | trimrange | the code-8 trip at all 64 trim words | span_down_mv, span_up_mv, step_max_mv |
-| trim | trim word searched at code 8 (nearer of the two bracketing words, target 100 mV), then the 16 trips, 8 mismatch samples | error_max_mv, trim_word |
+| trim | trim word searched at code 8 (nearer of the two bracketing words, target 100 mV), then the 16 trips, 8 mismatch samples | error_max_mv, trim_word, step_min_mv, step_max_mv |
 | untrimmed | the 16 trips at word 32, 8 mismatch samples at typical | error_max_mv |
-| decision | code 8 at trim word 32, decisions 5 mV either side of the comparator's own trip, each after one 50 mV on the other side | t_decide_ns |
+| decision | code 8 at trim word 32, decisions 5 mV either side of the comparator's own trip, each after one 50 mV on the other side; fails if the hysteresis exceeds 5 mV | t_decide_ns |
 | schmitt | Schmitt detector and level shifter, V_EH ramp 0 V to V_STORE and back, ls_en strobed | trip_rise_v, trip_fall_v, flag_errors, i_veh_max_na |
-| current | the analog top at 1 kHz decisions, headroom 95 mV | i_store_avg_na |
+| current | the analog top at 1 kHz decisions, headroom 95 mV, with a step guide through every clock edge | i_store_avg_na |
 | system | trim search, then the whole circuit with haztrip_search in d_cosim over six scenarios | code_error, trim_word |
 
-Trips are found by successive approximation of the headroom to 0.2 mV, each window seeded from the neighbouring trip. Every probe is a fresh transient of two clock periods, and only the second decision is read. Every bench deck carries a time-step guide, an open node whose corners fall every 0.5 ns for 12 ns after each rising clock edge, so that the simulator never steps over the regenerating latch.
+Trips are found by successive approximation of the headroom to 0.2 mV, each window seeded from the neighbouring trip. After the second trip of a curve, or of the walk over the trim words, each window is centred on the last step and reaches 1.55 mV either side, so four probes reach 0.2 mV. Every probe is a fresh transient from the operating point with two decisions 1 us apart, the first 100 ns after the operating point, and only the second decision is read, 90 ns after its edge. Every bench deck carries a time-step guide, an open node whose corners fall every 0.5 ns for 12 ns after each rising clock edge, so that the simulator never steps over the regenerating latch, and the decks that hold the latch through a long precharge also guide every 1 ns for 200 ns after each falling edge.
 
 ## Status
 
