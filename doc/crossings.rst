@@ -57,7 +57,7 @@ Run ``make crossings``. It runs ``signoff sim records/crossings.toml BENCH --sch
 Results
 -------
 
-A run named crossings.BENCH is the run of that bench that ``make crossings`` makes at the point named. Every figure below comes from the schematics, with the comparator's 8/0.3 um latch NMOS and 16/0.3 um latch PMOS and without its estimated wire loads, and with the trip probes that decide 0.1 us and 1.1 us after the operating point.
+A run named crossings.BENCH is the run of that bench that ``make crossings`` makes at the point named. Every figure below comes from the schematics, with the comparator's 8/0.3 um latch NMOS and 16/0.3 um latch PMOS and without its estimated wire loads, and with the trip probes that decide 0.1 us and 1.1 us after the operating point. They were made before the base units were widened from 8 um to 8.91 um for the drawn comparator, and before the benches simulated it extracted, so they show the schematic's behaviour at these points and not the figures of this release. Run ``make crossings`` again for those.
 
 .. list-table:: Figures of the crossings runs (schematic)
    :header-rows: 1

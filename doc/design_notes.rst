@@ -57,7 +57,7 @@ Logic drivers without a ground in the system bench
 Comparator offset spread and gain drift
 ---------------------------------------
 
-The runs named haztrip.sim.BENCH in this section were made on the schematic of this release, with the latch pair below and without the estimated wire loads, through the benches as they stand (first clock edge 100 ns after the operating point). The sources of the offset were separated on copies of the schematic that still carried the wire loads, with two scratch command benches on the same fixture, run through ``signoff sim`` from a configuration kept outside the project. The code-8 bench searches only the code-8 trip at trim word 32. The end-point bench searches the trips of codes 0, 8 and 15 at word 32 and gives the mean step as (trip(15) - trip(0)) / 15. Latch sizes are given as W/L in um, NMOS pair first. The former pair gave the same end-point trips at typical with the first clock edge 100 ns and 500 ns after the operating point, so copies run before and after that change of the fixture are compared directly.
+The runs named haztrip.sim.BENCH in this section were made on the schematic with the latch pair below, 8 um base units (before they were widened for the drawn comparator) and without the estimated wire loads, through the benches as they stand (first clock edge 100 ns after the operating point). The sources of the offset were separated on copies of the schematic that still carried the wire loads, with two scratch command benches on the same fixture, run through ``signoff sim`` from a configuration kept outside the project. The code-8 bench searches only the code-8 trip at trim word 32. The end-point bench searches the trips of codes 0, 8 and 15 at word 32 and gives the mean step as (trip(15) - trip(0)) / 15. Latch sizes are given as W/L in um, NMOS pair first. The former pair gave the same end-point trips at typical with the first clock edge 100 ns and 500 ns after the operating point, so copies run before and after that change of the fixture are compared directly.
 
 Untrimmed offset set by the latch NMOS pair
    With the former 2/0.3 and 2/0.3 pair, the code-8 trip at word 32 spread from 101.1 to 121.5 mV over the 8 mismatch samples at typical, a sigma of 6.6 mV (code-8 bench, ``--samples 8`` at tt). The kit models mismatch as a threshold shift of each device divided by the square root of W L mult, and mult enters nothing else in the device. A copy with mult = 1e6 on one group of devices therefore loses that group's mismatch while every other device keeps its own draw, and the change of each sample gives that group's share.
@@ -218,7 +218,7 @@ Decision bench blind to hysteresis between its trips
 Records outside CI
 ------------------
 
-These entries come from benches that CI does not run. ``make hysteresis`` and ``make pindrivers`` run them through records/haztrip_records.toml, and a run named haztrip_records.BENCH is ``signoff sim records/haztrip_records.toml BENCH --schematic`` at the corner named, as those targets make it. Every figure here comes from the schematics with the comparator's 8/0.3 um latch NMOS and 16/0.3 um latch PMOS and without its estimated wire loads.
+These entries come from benches that CI does not run. ``make hysteresis`` and ``make pindrivers`` run them through records/haztrip_records.toml, and a run named haztrip_records.BENCH is ``signoff sim records/haztrip_records.toml BENCH --schematic`` at the corner named, as those targets make it. Every figure here comes from the schematics with the comparator's 8/0.3 um latch NMOS and 16/0.3 um latch PMOS and without its estimated wire loads, before the base units were widened to 8.91 um for the drawn comparator.
 
 Hysteresis
    The hysteresis bench finds each trip at trim word 32 twice, 70 us after a decision 50 mV above it and 70 us after one 50 mV below it, each to 0.05 mV. The hysteresis is the trip after a below decision minus the trip after an above one, so a comparator that favours its last answer gives a positive figure. The aim is under 0.5 mV, and every code meets it. All 16 codes at typical lie within -0.035 and +0.028 mV, and the largest figure is 0.299 mV at code 8 at fast (haztrip_records.hysteresis). The same bench read 6.997 mV at code 8 on a copy of the schematic with 7 mV of hysteresis added at the comparator input. On the 2/0.3 um latch pair it read 0.613 mV at code 0 at fast.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 24 were met while the corners and mismatch were closed and the comparator was drawn. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Runs made before the latest changes of the benches or the circuit say so. Run haztrip in the README has the figures of the committed benches.
+The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 24 were met while the corners and mismatch were closed and the comparator was drawn. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Unless a row says extracted, its haztrip.sim figures come from the schematic with 8 um base units, made before the base units were widened to 8.91 um for the drawn comparator. Run haztrip in the README has the figures of this release, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] ngspice.tcl]
 namespace eval fixture {
     variable vdd 0
     variable period 1e-6
-    variable lead 100e-9
+    variable first_edge 100e-9
     variable settle 100e-9
     variable probes 0
     variable seconds 0.0
@@ -124,15 +124,15 @@ proc fixture::pins {names values} {
 # Every code and trim pin starts low. A given clock wave comes with its rising edges.
 proc fixture::deck {path period {eh_wave ""} {clock_wave ""} {edges {}}} {
     variable vdd
-    variable lead
+    variable first_edge
     set vdd [setting SIGNOFF_VDD]
     set half [expr {$period / 2.0}]
     if {$eh_wave eq ""} {
         set eh_wave "dc $vdd"
     }
     if {$clock_wave eq ""} {
-        set clock_wave "pulse(0 $vdd $lead 100p 100p $half $period)"
-        set edges [list $lead [expr {$lead + $period}]]
+        set clock_wave "pulse(0 $vdd $first_edge 100p 100p $half $period)"
+        set edges [list $first_edge [expr {$first_edge + $period}]]
     }
     set names {code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5}
     set lines [list \
@@ -191,12 +191,12 @@ proc fixture::trim {value} {
 proc fixture::decide {headroom} {
     variable vdd
     variable period
-    variable lead
+    variable first_edge
     variable settle
     variable probes
     variable seconds
     ngspice::command "alter veh_src dc = [expr {$vdd - $headroom}]"
-    set edge [expr {$lead + $period}]
+    set edge [expr {$first_edge + $period}]
     set begin [clock milliseconds]
     ngspice::command "tran [expr {$period / 200.0}] [expr {$edge + $settle}]"
     set seconds [expr {$seconds + ([clock milliseconds] - $begin) / 1000.0}]

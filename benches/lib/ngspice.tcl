@@ -1,4 +1,4 @@
-# Interactive ngspice session
+# Interactive ngspice process
 
 namespace eval ngspice {
     variable pipe ""
