@@ -9,10 +9,10 @@ namespace eval current {
     variable periods 6
 }
 
-# Guide the step through every clock edge of the run
+# Clock edges of the run, each with its step guide
 # A step of microseconds at a falling edge can leave the output latch at its
 # metastable point for the whole precharge, where it draws tens of microamperes.
-proc current::guide {} {
+proc current::edges {} {
     variable period
     variable periods
     set edges {}
@@ -22,7 +22,7 @@ proc current::guide {} {
             lappend edges [list [expr {$k * $period}] 1e-9 200]
         }
     }
-    return [fixture::step_guide $edges]
+    return $edges
 }
 
 # Write the deck: the analog top at 1 kHz decisions, code 8 and trim word 32
@@ -41,20 +41,12 @@ proc current::deck {path} {
         ".include [fixture::setting SIGNOFF_NETLIST]" \
         ".include [file join $root spice haztrip.spice]" \
         "" \
-        "* supplies through their source impedances" \
-        "vstore_src store_src 0 dc $vdd" \
-        "rstore store_src vstore 10" \
-        "cstore vstore 0 100n" \
-        "veh_src eh_src 0 dc [expr {$vdd - 0.095}]" \
-        "reh eh_src veh 10k" \
-        "ceh veh 0 1n" \
+        {*}[fixture::supplies "dc [expr {$vdd - 0.095}]" "pulse(0 $vdd $half 100p 100p $half $period)" [edges]] \
         "" \
         "* monitor supply read through a zero-volt source, without the kit cells" \
         "vmonitor vstore vstore_monitor dc 0" \
         "" \
-        "* 1 kHz clock, code 8 and trim word 32 through kit cells" \
-        "vclk clk_src 0 pulse(0 $vdd $half 100p 100p $half $period)" \
-        "xclk clk_src 0 0 vstore vstore clk sky130_fd_sc_hd__buf_2" \
+        "* code 8 and trim word 32 through kit cells" \
         "vlow low 0 dc 0" \
         "vhigh high 0 dc $vdd" \
         {*}$pins \
@@ -62,7 +54,6 @@ proc current::deck {path} {
         "* ls_en strobed for the two clock periods at the start of a search, inside the averaged window" \
         "vls ls_src 0 pwl(0 0 1.2m 0 1.2001m $vdd 3.2m $vdd 3.2001m 0)" \
         "xls ls_src 0 0 vstore vstore ls_en sky130_fd_sc_hd__buf_2" \
-        {*}[guide] \
         "" \
         "* monitor and its loads" \
         "xmonitor vstore_monitor veh 0 clk code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 ls_en above eh_ok haztrip" \
@@ -73,9 +64,7 @@ proc current::deck {path} {
         "* at every clock edge and biases a nanoampere average" \
         ".option method=gear" \
         ".end"]
-    set file [open $path w]
-    puts $file [join $lines \n]
-    close $file
+    fixture::write_deck $path $lines
 }
 
 fixture::main {

@@ -16,12 +16,18 @@ set scenarios {
 }
 
 # One scenario in its own ngspice process, since d_cosim runs one transient a process
-proc scenario {name eh word vvp} {
+proc scenario {name eh word vvp code harvest} {
     set vdd [fixture::setting SIGNOFF_VDD]
     set folder [fixture::setting SIGNOFF_DIR]
     set period 10e-6
     set half [expr {$period / 2.0}]
-    set stop 230e-6
+
+    # Stop four cycles after the search should end, so that a result two codes
+    # high still lands with a cycle to spare. A search takes its code plus three
+    # cycles from the start pulse, and a dark cell two. A later end reads as not
+    # valid and fails.
+    set cycles [expr {$harvest ? $code + 3 : 2}]
+    set stop [expr {20e-6 + ($cycles + 4) * $period}]
     lassign $eh kind value
     set level [expr {$kind eq "headroom" ? $vdd - $value : $value}]
 
@@ -52,9 +58,7 @@ proc scenario {name eh word vvp} {
         [cosim::deck $vvp $vdd] \
         ".end"]
     set path [file join $folder $name.sp]
-    set file [open $path w]
-    puts $file [join $lines \n]
-    close $file
+    fixture::write_deck $path $lines
 
     ngspice::start $path [file join $folder $name.log]
     ngspice::command "save [join [cosim::saves]] v(vstore) v(veh)"
@@ -76,7 +80,7 @@ fixture::main {
     set worst 0
     foreach {name eh code over harvest} $scenarios {
         set begin [clock seconds]
-        set answer [scenario $name $eh $word $vvp]
+        set answer [scenario $name $eh $word $vvp $code $harvest]
         set error [figures::code_error $answer $code $over $harvest]
         puts "system: $name gave result [dict get $answer result] over [dict get $answer over] harvest [dict get $answer harvest], expected $code over $over harvest $harvest, error $error, [expr {[clock seconds] - $begin}] s"
         set worst [expr {max($worst, $error)}]

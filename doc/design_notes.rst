@@ -215,6 +215,12 @@ Comparison in an ngspice let
 Decision bench blind to hysteresis between its trips
    The decision bench times a decision 5 mV above and one 5 mV below its own trip, each 70 us after a decision 50 mV on the other side. That trip comes from probes whose first decision follows the operating point, so with hysteresis it can lie anywhere between the trip after an above decision and the trip after a below one, and the timed decisions then pass with up to 10 mV of hysteresis. On a copy of the schematic with 6 mV of hysteresis added at the comparator input, set by the latched output and switched on after the first decision, the bench passed with 1.84 ns at typical. The bench now also finds the trip 70 us after an above decision to 0.5 mV and decides 5 mV either side of it, each 70 us after a below decision, and a decision on the wrong side ends the bench with an error. The 6 mV copy now fails, and one with 4 mV passes (1.88 ns). The check adds about 50 s at slow and leaves decision_time as it was, 2.51 ns at slow with and without it (``signoff sim signoff/haztrip.toml decision --schematic``, comparator with the 8/0.3 um latch pair).
 
+Trip windows that missed on the drawn comparator's alternating steps
+   Drawn, the odd steps of the trip curve run 1 to 2 mV larger than the even ones, from the capacitance of the units' internal nodes (design review, finding 21). Each window was centred on the last step, so it missed whenever the step alternated, and a miss costs five or six more probes. The trip bench at typical took 113 probes for 16 trips, and the CI run of commit b072612 took 80 minutes. Steps of one carry kind switch the same units, so the windows are now centred on the step last seen for their kind (the last carrying step for a kind not yet seen). Over the 35 curves of that CI run, 2 steps fall outside such a window, against 207 for the old rule. The trip bench at typical then takes 75 probes, with every trip within 0.15 mV of the old ones (``signoff sim signoff/haztrip.toml trip --corner tt``, extracted).
+
+Trip window that could not reach a wide step
+   The planted fault that draws bit 3 at partner width makes the step into code 8 about 45 mV at fast. A window that missed was moved by its own width six times, which reaches about 20 mV, so the trip bench stopped with "no trip within 7 windows" instead of reporting the step. A missed window now doubles in width at each move, so six moves reach about 200 mV, and the faulted bench reports the code-8 step (trip at fast, faulted copy, extracted).
+
 Records outside CI
 ------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 24 were met while the corners and mismatch were closed and the comparator was drawn. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Unless a row says extracted, its haztrip.sim figures come from the schematic with 8 um base units, made before the base units were widened to 8.91 um for the drawn comparator. Run haztrip in the README has the figures of this release, with the comparator extracted.
+The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 26 were met while the corners and mismatch were closed and the comparator was drawn. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Unless a row says extracted, its haztrip.sim figures come from the schematic with 8 um base units, made before the base units were widened to 8.91 um for the drawn comparator. Run haztrip in the README has the figures of this release, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,13 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - low
      - Not changed. decision_time stays under 3 ns against 1000 ns at every point (crossings.decision), so the figure does not depend on it.
      - decision bench at the crossings
+   * - 25
+     - CI too slow with the comparator extracted. The CI run of commit b072612 took 80 minutes against about 30, because an extracted probe takes about 1.5 times as long as a schematic one and the trip windows, centred on the last step, missed on the drawn comparator's alternating steps (207 misses over the 35 curves of that run, each costing five or six probes).
+     - medium
+     - Windows are centred on the step last seen for their carry kind, which would have missed 2 steps over those curves, the trim-word walk resolves to 0.4 mV against the 5 mV trim-step limit, and each system scenario stops four cycles after its search should end. The trip bench at typical takes 75 probes instead of 113 with the same trips within 0.15 mV (haztrip.sim.trip, extracted). The wall time of the CI run is in the README.
+     - search library tests (carry kind, alternating and growing steps); wall time printed by .ci/run
+   * - 26
+     - Planted bit-3 fault not caught once the benches simulated the drawn comparator. The fault patched only the schematic, which the benches no longer simulate, and with the slip drawn too the trip bench stopped with "no trip within 7 windows", because the step into code 8 (about 45 mV at fast) lay beyond six moves of a 3.1 mV window. A crash is no catch.
+     - medium
+     - The fault now draws and netlists the bit-3 sense units at partner width, so LVS matches and the extracted trip curve carries the slip. A missed window doubles in width at each move, and the faulted trip bench reports the wide step (trip at fast, faulted copy, extracted).
+     - faults check of signoff/haztrip.toml (trip_step_max); search library test of a trip eight windows away

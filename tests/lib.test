@@ -54,6 +54,11 @@ test trip-above-window "window moves up to a trip above it" -body {
     near [dict get $found trip] 0.082 0.00011
 } -result 1
 
+test trip-far-above "a trip eight windows above is reached by doubling windows" -body {
+    set found [search::trip {threshold_probe 0.250} 0.020 0.0456]
+    near [dict get $found trip] 0.252 0.00011
+} -result 1
+
 test trip-never-flips "a decision that never changes fails" -body {
     search::trip {threshold_probe -1.0} 0.020 0.0456 0.2e-3 3
 } -returnCodes error -match glob -result "no trip within 4 windows*"
@@ -247,6 +252,21 @@ test guide-window-garbled "an edge with a spacing but no count, or a zero count,
     list [catch {fixture::step_guide {{2e-6 1e-9}}}] [catch {fixture::step_guide {{2e-6 1e-9 0}}}] \
         [catch {fixture::step_guide {{2e-6 -1e-9 3}}}]
 } -result {1 1 1}
+
+# deck writing
+test deck-written "a deck's lines are written one a line" -body {
+    set path [file join [tcltest::temporaryDirectory] written.sp]
+    fixture::write_deck $path {"Title" "r1 a 0 1k" ".end"}
+    set file [open $path]
+    set text [read $file]
+    close $file
+    file delete $path
+    set text
+} -result "Title\nr1 a 0 1k\n.end\n"
+
+test deck-no-folder "a deck in a missing folder fails" -body {
+    fixture::write_deck [file join [tcltest::temporaryDirectory] no_such_folder deck.sp] {"Title" ".end"}
+} -returnCodes error -match glob -result "*no such file or directory*"
 
 test guide-empty "no clock edge fails" -body {
     fixture::step_guide {}

@@ -11,6 +11,12 @@ proc growing_probe {code headroom} {
     return [dict create above [expr {$headroom > $threshold}] pin $headroom]
 }
 
+# Stand-in whose odd steps are 2 mV larger than its even ones, as drawn
+proc alternating_probe {code headroom} {
+    set threshold [expr {0.020 + 0.010 * $code + ($code % 2 ? 0.001 : 0.0)}]
+    return [dict create above [expr {$headroom > $threshold}] pin $headroom]
+}
+
 # Stand-in with one step 4 mV short at the carry into code 8
 proc carry_probe {code headroom} {
     set threshold [expr {0.020 + 0.010 * $code - ($code >= 8 ? 0.004 : 0.0)}]
@@ -24,6 +30,8 @@ proc worst_miss {trips probe} {
         set expected [expr {0.020 + 0.010 * $code}]
         if {$probe eq "growing_probe"} {
             set expected [expr {$expected + 0.00015 * $code * ($code - 1)}]
+        } elseif {$probe eq "alternating_probe"} {
+            set expected [expr {$expected + ($code % 2 ? 0.001 : 0.0)}]
         } elseif {$code >= 8} {
             set expected [expr {$expected - 0.004}]
         }
@@ -35,16 +43,27 @@ proc worst_miss {trips probe} {
 
 set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
-test spread-known "windows from the last step land within half a resolution" -body {
+test spread-known "seeded windows land within half a resolution" -body {
     set result [search::curve growing_probe $codes -0.040 0.080 0.004 0.016 0.2e-3 1.55e-3]
     expr {[worst_miss [dict get $result trips] growing_probe] <= 0.1e-3}
 } -result 1
 
-test spread-fewer-probes "windows from the last step take four probes a code" -body {
+# Codes 0 to 2 take 10, 6 and 6 probes, a hit window 4, and a miss 6 more
+test spread-fewer-probes "growing steps take fewer probes than plain windows, with one miss at most" -body {
     set seeded [dict get [search::curve growing_probe $codes -0.040 0.080 0.004 0.016 0.2e-3 1.55e-3] probes]
     set plain [dict get [search::curve growing_probe $codes -0.040 0.080 0.004 0.016] probes]
-    list [expr {$seeded < $plain}] [expr {$seeded <= 10 + 6 + 14 * 4 + 4}]
+    list [expr {$seeded < $plain}] [expr {$seeded <= 10 + 6 + 6 + 13 * 4 + 6}]
 } -result {1 1}
+
+test spread-alternating "steps that alternate with the carry are predicted by their kind" -body {
+    set result [search::curve alternating_probe $codes -0.040 0.080 0.004 0.016 0.2e-3 1.55e-3]
+    list [expr {[worst_miss [dict get $result trips] alternating_probe] <= 0.1e-3}] \
+        [expr {[dict get $result probes] <= 10 + 6 + 6 + 13 * 4}]
+} -result {1 1}
+
+test carry-kind "the kind counts the low bits that carry, and word 0 has no step" -body {
+    list [search::carry_kind 1] [search::carry_kind 6] [search::carry_kind 8] [catch {search::carry_kind 0}]
+} -result {0 1 3 1}
 
 test spread-carry "a step outside the window moves it and still finds the trip" -body {
     set result [search::curve carry_probe $codes -0.040 0.080 0.004 0.016 0.2e-3 1.55e-3]

@@ -148,6 +148,11 @@ proc fixture::deck {path period {eh_wave ""} {clock_wave ""} {edges {}}} {
         "xlatch vstore 0 outp outn above haztrip_latch" \
         "xload above 0 0 vstore vstore above_b sky130_fd_sc_hd__inv_1" \
         ".end"]
+    write_deck $path $lines
+}
+
+# Write a deck's lines to a file
+proc fixture::write_deck {path lines} {
     set file [open $path w]
     puts $file [join $lines \n]
     close $file
@@ -242,11 +247,13 @@ proc fixture::main {body} {
     ngspice::stop
 }
 
-# The 16 trips at one trim word, each window seeded from the trip below
-# A window of 4 to 16 mV above the first trip holds the steps of 7.6 to 12.2 mV
-# seen at the three corners. Neighbouring steps differ by 0.4 mV at most there,
-# so each later window reaches 1.55 mV either side of the last step, and four
-# probes reach 0.2 mV. A window that misses is moved by its own width.
+# The 16 trips at one trim word, each window seeded from the trips below
+# A window of 4 to 16 mV above the first trip holds the steps of 7.4 to 13.5 mV
+# seen at the three corners. Drawn, odd steps run 1 to 2 mV larger than even
+# ones, but a step lay within 1.55 mV of the last one of its carry kind for
+# all but 2 of about 450 steps in the 35 curves of the CI run of commit b072612.
+# Each later window reaches that far either side of the step last seen for its
+# kind, and four probes reach 0.2 mV.
 proc fixture::trip_curve {word} {
     trim $word
     set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 0.004 0.016 0.2e-3 1.55e-3]

@@ -14,7 +14,9 @@ proc search::answer {result headroom} {
 }
 
 # Bisect the headroom at which the decision turns from 0 to 1
-# A window whose end is never confirmed is moved by its own width, a bounded number of times.
+# A window whose end is never confirmed is moved past that end and doubled in
+# width, a bounded number of times, so a step far larger than expected is
+# still reached in a few moves.
 proc search::trip {probe low high {resolution 0.2e-3} {moves 6}} {
     if {!($high > $low) || !($resolution > 0)} {
         error "bad trip window $low .. $high at resolution $resolution"
@@ -49,6 +51,7 @@ proc search::trip {probe low high {resolution 0.2e-3} {moves 6}} {
             incr probes
             lappend offsets $offset
             if {$above} {
+                set width [expr {2.0 * $width}]
                 set high $a
                 set low [expr {$a - $width}]
                 continue
@@ -59,6 +62,7 @@ proc search::trip {probe low high {resolution 0.2e-3} {moves 6}} {
             incr probes
             lappend offsets $offset
             if {!$above} {
+                set width [expr {2.0 * $width}]
                 set low $b
                 set high [expr {$b + $width}]
                 continue
@@ -67,13 +71,50 @@ proc search::trip {probe low high {resolution 0.2e-3} {moves 6}} {
         set offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
         return [dict create trip [expr {($a + $b) / 2.0 + $offset}] probes $probes]
     }
-    error "no trip within [expr {$moves + 1}] windows of [format %.1f [expr {$width * 1e3}]] mV"
+    error "no trip within [expr {$moves + 1}] windows, the last [format %.1f [expr {$width * 1e3}]] mV wide"
 }
 
-# Find the trips of a list of codes, each window seeded from the previous trip
-# The probe prefix is called with the code and the headroom. Given a spread,
-# every window after the second trip is centred on the previous trip plus the
-# last step and reaches the spread either side.
+# Kind of the step from word - 1 to word: how many low bits carry
+# Every step of one kind switches the same binary units, so it repeats along a curve.
+proc search::carry_kind {word} {
+    if {![string is integer -strict $word] || $word < 1} {
+        error "no step leads to word '$word'"
+    }
+    set kind 0
+    while {!(($word >> $kind) & 1)} {
+        incr kind
+    }
+    return $kind
+}
+
+# Step predicted for a carry kind from the steps seen so far
+# The last step of the same kind is taken, or else the last one of any
+# carrying kind, because a carry seen for the first time is nearer another
+# carry than the step of the lowest bit alone. Returns "" when none fits.
+proc search::predicted_step {steps kind} {
+    if {[dict exists $steps $kind]} {
+        return [dict get $steps $kind]
+    }
+    if {$kind > 0 && [dict exists $steps last_carry]} {
+        return [dict get $steps last_carry]
+    }
+    return ""
+}
+
+# Record a step under its kind
+proc search::record_step {stepsVar kind step} {
+    upvar 1 $stepsVar steps
+    dict set steps $kind $step
+    if {$kind > 0} {
+        dict set steps last_carry $step
+    }
+}
+
+# Find the trips of a list of codes, each window seeded from the trips below
+# The probe prefix is called with the code and the headroom. Without a spread,
+# each window spans step_low to step_high above the previous trip. Given a
+# spread, a window on consecutive codes is centred on the previous trip plus the
+# step predicted for its carry kind and reaches the spread either side.
 proc search::curve {probe codes first_low first_high step_low step_high {resolution 0.2e-3} {spread 0}} {
     if {![string is double -strict $spread] || $spread < 0} {
         error "bad window spread '$spread'"
@@ -81,24 +122,30 @@ proc search::curve {probe codes first_low first_high step_low step_high {resolut
     set trips {}
     set probes 0
     set previous ""
-    set step ""
+    set previous_code ""
+    set steps [dict create]
     foreach code $codes {
+        set predicted ""
+        if {$spread > 0 && $previous ne "" && $code == $previous_code + 1} {
+            set predicted [predicted_step $steps [carry_kind $code]]
+        }
         if {$previous eq ""} {
             set low $first_low
             set high $first_high
-        } elseif {$step eq "" || $spread == 0} {
+        } elseif {$predicted eq ""} {
             set low [expr {$previous + $step_low}]
             set high [expr {$previous + $step_high}]
         } else {
-            set low [expr {$previous + $step - $spread}]
-            set high [expr {$previous + $step + $spread}]
+            set low [expr {$previous + $predicted - $spread}]
+            set high [expr {$previous + $predicted + $spread}]
         }
         set found [trip [list {*}$probe $code] $low $high $resolution]
         set trip [dict get $found trip]
-        if {$previous ne ""} {
-            set step [expr {$trip - $previous}]
+        if {$previous ne "" && $code == $previous_code + 1} {
+            record_step steps [carry_kind $code] [expr {$trip - $previous}]
         }
         set previous $trip
+        set previous_code $code
         lappend trips $trip
         incr probes [dict get $found probes]
         puts "search: code $code trips at [format %.2f [expr {$trip * 1e3}]] mV after [dict get $found probes] probes"

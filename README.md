@@ -93,7 +93,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | current | the analog top at 1 kHz decisions, headroom 95 mV, with a step guide through every clock edge | i_store_avg_na |
 | system | trim search, then the whole circuit with haztrip_search in d_cosim over six scenarios | code_error, trim_word |
 
-Trips are found by successive approximation of the headroom to 0.2 mV, each window seeded from the neighbouring trip. After the second trip of a curve, or of the walk over the trim words, each window is centred on the last step and reaches 1.55 mV either side, so four probes reach 0.2 mV. Every probe is a fresh transient from the operating point with two decisions 1 us apart, the first 100 ns after the operating point, and only the second decision is read, 90 ns after its edge. Every bench deck carries a time-step guide, an open node whose corners fall every 0.5 ns for 12 ns after each rising clock edge, so that the simulator never steps over the regenerating latch, and the decks that hold the latch through a long precharge also guide every 1 ns for 200 ns after each falling edge.
+Trips are found by successive approximation of the headroom to 0.2 mV (0.4 mV over the trim words, a tenth of the trim-step limit), each window seeded from the neighbouring trip. Every step of a binary curve switches the units of one carry kind (how many low bits carry), and steps of one kind repeat along the curve, so each later window is centred on the step last seen for its kind and reaches 1.55 mV either side. Four probes then reach 0.2 mV. A window that misses is moved past its end and doubled in width. Every probe is a fresh transient from the operating point with two decisions 1 us apart, the first 100 ns after the operating point, and only the second decision is read, 90 ns after its edge. Every bench deck carries a time-step guide, an open node whose corners fall every 0.5 ns for 12 ns after each rising clock edge, so that the simulator never steps over the regenerating latch, and the decks that hold the latch through a long precharge also guide every 1 ns for 200 ns after each falling edge.
 
 ## Status
 
