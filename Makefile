@@ -27,16 +27,20 @@ build/rtl/haztrip_search_synth.v: $(RTL)
 unit: rtl
 	tclsh tests/all.tcl
 
-# Comparator layout from the device generators, and its plot
+# Comparator layout from the device generators, its extraction with merged fingers, and its plot
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/haztrip_comparator.gds
+	rm -f build/layout/haztrip_comparator.gds build/layout/haztrip_comparator_extracted.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/layout/comparator.log 2>&1 \
 		|| { tail -20 build/layout/comparator.log; exit 1; }
 	grep '^comparator:' build/layout/comparator.log
 	test -s build/layout/haztrip_comparator.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 \
+		|| { tail -20 build/layout/extract.log; exit 1; }
+	grep '^extract:' build/layout/extract.log
+	test -s build/layout/haztrip_comparator_extracted.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py

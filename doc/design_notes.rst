@@ -167,6 +167,9 @@ Extracted trip 20 mV high
 Extracted step raised by the output coupling
    With the trip centred, the extracted mean step was still 11.1 mV at typical and 13.4 mV at fast, and the step into code 9 at fast was 15.3 mV against the 15 mV limit (haztrip.sim.trip, extracted). At fast, removing only the four couplings between the outputs and the drains brought the steps of codes 0 to 3 from 14.6, 12.0 and 14.1 mV to 13.1, 10.5 and 12.9 mV, and removing the capacitance of the units' internal nodes evened them out at 13.7, 13.5 and 13.3 mV; with no wiring at all they were 12.0, 12.0 and 11.8 mV (runs of the trip search on copies of the extracted netlist). The base units are now 8.91 um wide instead of 8 um, with their switches and pull-ups in proportion, which brings the extracted mean step to 10.04 mV at typical, 8.49 mV at slow and 12.08 mV at fast, with every step between 7.37 and 13.45 mV (haztrip.sim.trip, extracted). The odd steps stay about 1 to 2 mV larger than the even ones at typical and fast.
 
+Extracted probes slowed by single fingers
+   Magic's netlist of the drawn comparator holds 685 transistors, most of them single fingers of a wider device, and 70% of a probe's time went to loading them. ``make layout`` now also runs layout/extract.tcl, which extracts the same capacitance in Magic and merges each group of parallel fingers into one instance with ``m`` and the kit's ``mult``, 348 instances in all. Magic's merge gives a group its first finger's junctions, which put 3.9 um2 too much drain junction on ds and lowered every trip at typical by about 0.6 mV, so the script gives each instance the mean junction of its fingers. The kit's models scale mismatch with ``mult``, so a merged group draws the mismatch of its whole width (operating-point current spread of 19.2 uA for ``m=5 mult=5`` against 18.6 uA for five separate fingers, 200 copies each). The trip bench then takes 1.8 s a transient at typical against 4.0 s, with every trip within 0.06 mV of Magic's netlist at typical and 0.17 mV at slow (pairs of trip runs started together, extracted). signoff/haztrip.toml simulates the merged netlist, and signoff/comparator.toml keeps Magic's own for its decision bench.
+
 Schmitt detector and level shifter
 ----------------------------------
 

@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 20
      - Supply current bench stepping over the precharge. The current bench read 6612 nA at fast and 13077 nA at ff, 1.98 V and 0 C (crossings.current, schematic), because with steps of up to 1 us at each falling clock edge the output latch sat at its metastable point, both outputs at 0.91 V, for a whole precharge and drew 57 uA.
      - medium
-     - The current bench is now a command bench that writes its deck with a step guide through every clock edge, and the latch holds its state. supply_current is 23.4 nA at typical (run of the guided bench, schematic). At ff and 70 C the monitor leaks about 1 uA (1038 nA at fast, 484 nA at ff, 1.62 V and 70 C), which the row, judged at typical, does not cover (crossings record).
+     - The current bench is now a command bench that writes its deck with a step guide through every clock edge, and the latch holds its state. supply_current is 23.4 nA at typical (run of the guided bench, schematic). At ff and 70 C the monitor leaks about 1 uA (1038 nA at fast, 485 nA at ff, 1.62 V and 70 C), which the row, judged at typical, does not cover (crossings record).
      - current bench; ``make crossings``
    * - 21
      - Extracted trip moved by the wiring. The first drawn comparator put the code-8 trip at word 32 about 20 mV above the schematic's at slow (120.5 mV against 100.1 mV, decision bench), because outp and outn carried 29.7 fF and 31.8 fF of wiring and ds and dr 293 fF and 348 fF. Its first clean drawing always decided one way, from 10 fF of unmatched coupling between ds and outn.
@@ -128,14 +128,14 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The estimated wire loads are gone, and the drawn comparator's own capacitance on the common source sets this step in every bench. trip_step_max and trip_step_min are met with it (run haztrip in the README).
      - trip bench at slow, extracted
    * - 24
-     - Decision bench overdrive at the crossings. Because of finding 19, the rising "5 mV" decision of the decision bench has only 2.6 to 4.6 mV of overdrive against the trip 70 us after a decision at the crossings.
+     - Decision bench overdrive at the crossings. Because of finding 19, the rising "5 mV" decision of the decision bench has 1.6 to 5.8 mV of overdrive against the trip 70 us after a decision at the crossings (crossings.decision, schematic).
      - low
      - Not changed. decision_time stays under 3 ns against 1000 ns at every point (crossings.decision), so the figure does not depend on it.
      - decision bench at the crossings
    * - 25
      - CI too slow with the comparator extracted. The CI run of commit b072612 took 80 minutes against about 30, because an extracted probe takes about 1.5 times as long as a schematic one and the trip windows, centred on the last step, missed on the drawn comparator's alternating steps (207 misses over the 35 curves of that run, each costing five or six probes).
      - medium
-     - Windows are centred on the step last seen for their carry kind, which would have missed 2 steps over those curves, the trim-word walk resolves to 0.4 mV against the 5 mV trim-step limit, and each system scenario stops four cycles after its search should end. The trip bench at typical takes 75 probes instead of 113 with the same trips within 0.15 mV (haztrip.sim.trip, extracted). The wall time of the CI run is in the README.
+     - The benches simulate an extraction with parallel fingers merged (348 instances against Magic's 685), which halves the transient time with every trip within 0.2 mV of Magic's netlist (design notes). Windows are centred on the step last seen for their carry kind, which would have missed 2 steps over those curves, the trim-word walk resolves to 0.4 mV against the 5 mV trim-step limit, and each system scenario stops four cycles after its search should end. The trip bench at typical takes 75 probes instead of 113 with the same trips within 0.15 mV (haztrip.sim.trip, extracted). The wall time of the CI run is in the README.
      - search library tests (carry kind, alternating and growing steps); wall time printed by .ci/run
    * - 26
      - Planted bit-3 fault not caught once the benches simulated the drawn comparator. The fault patched only the schematic, which the benches no longer simulate, and with the slip drawn too the trip bench stopped with "no trip within 7 windows", because the step into code 8 (about 45 mV at fast) lay beyond six moves of a 3.1 mV window. A crash is no catch.

@@ -31,6 +31,7 @@ Every block but the Schmitt detector runs from V_STORE. The Schmitt detector run
 | Schmitt detector | spice/haztrip_schmitt.spice | threshold-voltage referenced detector (thick-oxide NMOS against a native load, with a flag-switched boost load for hysteresis) followed by a six-transistor Schmitt inverter and two inverters, all on V_EH |
 | Level shifter | spice/haztrip_level_shifter.spice | current-mirror shifter enabled by ls_en, which cuts its own branch once switched and holds a low output when disabled or when both inputs are low |
 | Comparator layout | layout/comparator.tcl | Magic script that places the kit's device generators in a common-centroid array (every unit group mirrored through the array centre, trim units spread across it, dummies at the row ends, a substrate ring) with the drivers, tail, capacitors and latch pair beside it, and wires it with its own stripes |
+| Comparator extraction | layout/extract.tcl | Magic script that extracts the drawn comparator's wiring capacitance and merges each group of parallel fingers into one instance (`m` and `mult`, mean junctions), the netlist that signoff/haztrip.toml simulates |
 | Top | spice/haztrip.spice | instances only |
 | Search | rtl/haztrip_search.sv | counter and small state machine, synthesisable |
 
@@ -70,7 +71,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | Command | What it does |
 | --- | --- |
 | `make test` | builds the logic, runs the unit tests of the bench library and the logic, then `signoff run` on every configuration in signoff/ |
-| `make layout` | draws the comparator into build/layout/haztrip_comparator.gds (`make test` runs it first) |
+| `make layout` | draws the comparator into build/layout/haztrip_comparator.gds and extracts it, with parallel fingers merged, into build/layout/haztrip_comparator_extracted.spice (`make test` runs it first) |
 | `make layout-plot` | draws doc/comparator_layout.png from that layout |
 | `make run` | the whole circuit with its search logic at the typical corner (the system bench) |
 | `make hysteresis` | each trip 70 us after a decision above it and 70 us after one below it: 16 codes at typical, codes 0, 8 and 15 at slow and fast |
