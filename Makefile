@@ -45,12 +45,28 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
 
-# Every configuration, whole
+# Every configuration, whole, side by side
+# Run together, because the comparator's single bench would otherwise leave
+# seven cores idle for about eight minutes. The logs are printed once both runs end.
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff: $$config started"; \
+		( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff: $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat $(SIGNOFF_LOGS)/$$name.log; \
+		code=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null || echo missing); \
+		if [ "$$code" != 0 ]; then echo "signoff: $$config ended with status $$code"; status=1; fi; \
+	done; \
+	exit $$status
 
 test: rtl unit signoff
 

@@ -70,7 +70,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 
 | Command | What it does |
 | --- | --- |
-| `make test` | builds the logic, runs the unit tests of the bench library and the logic, then `signoff run` on every configuration in signoff/ |
+| `make test` | builds the logic, runs the unit tests of the bench library and the logic, then `signoff run` on every configuration in signoff/, side by side, and prints each log when both have ended |
 | `make layout` | draws the comparator into build/layout/haztrip_comparator.gds and extracts it, with parallel fingers merged, into build/layout/haztrip_comparator_extracted.spice (`make test` runs it first) |
 | `make layout-plot` | draws doc/comparator_layout.png from that layout |
 | `make run` | the whole circuit with its search logic at the typical corner (the system bench) |
@@ -98,35 +98,38 @@ Trips are found by successive approximation of the headroom to 0.2 mV (0.4 mV ov
 
 ## Status
 
-The figures below are from the schematics (junction areas and estimated wire loads, nothing extracted). The run named `haztrip` is `signoff run signoff/haztrip.toml` as `make test` ran it in CI on a clean clone of commit 532c1bd, which holds the circuits and benches of this release. Mismatch rows use 8 fixed-seed samples.
+The figures below come from the CI run on a clean clone of commit b482dac, which holds the circuits, layout and benches of this release. Run `haztrip` is `signoff run signoff/haztrip.toml` and run `comparator` is `signoff run signoff/comparator.toml`, both as `make test` ran them there. In run `haztrip` the comparator is simulated as extracted from its layout (wiring capacitance, parallel fingers merged by layout/extract.tcl), and the latch, Schmitt detector, level shifter and kit cells as schematics. Run `comparator` simulates Magic's own extraction of the comparator. Mismatch rows use 8 fixed-seed samples, and their figure is the worst sample.
 
-| Row | Limit | tt | slow | fast | Run | State |
-| --- | --- | --- | --- | --- | --- | --- |
-| trip_step_min | 5 mV min | 9.5 | 7.7 | 11.1 | haztrip | met |
-| trip_step_max | 15 mV max | 10.2 | 8.4 | 12.2 | haztrip | met |
-| trip_error_trimmed | 20 mV max | 6.0 | 16.6 | 14.7 | haztrip | met |
-| trip_error_untrimmed (stretch) | 30 mV max | 26.5 | | | haztrip | met, gates nothing |
-| trim_span_down | 40 mV min | 60.2 | 47.4 | 76.4 | haztrip | met |
-| trim_span_up | 40 mV min | 71.3 | 55.2 | 91.8 | haztrip | met |
-| trim_step | 5 mV max | 2.6 | 2.9 | 3.5 | haztrip | met |
-| schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip | met |
-| schmitt_flag | 0 points | 0 | 0 | 0 | haztrip | met |
-| decision_time | 1000 ns max, slow | | 2.49 | | haztrip | met |
-| supply_current | 60 nA max, tt | 23.2 | | | haztrip | met |
-| function_typical | 0 codes, tt | 0 | | | haztrip | met |
-| function | 2 codes max | 0 | 1 | 1 | haztrip | met |
-| model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
+| Row | Limit | tt | slow | fast | Run | Netlist | State |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| trip_step_min | 5 mV min | 8.53 | 7.51 | 10.67 | haztrip | extracted | met |
+| trip_step_max | 15 mV max | 11.32 | 9.67 | 13.41 | haztrip | extracted | met |
+| trip_error_trimmed | 20 mV max | 3.1 | 12.6 | 15.7 | haztrip | extracted | met |
+| trip_error_untrimmed (stretch) | 30 mV max | 19.1 | | | haztrip | extracted | met, gates nothing |
+| trim_span_down | 40 mV min | 63.7 | 50.9 | 79.7 | haztrip | extracted | met |
+| trim_span_up | 40 mV min | 71.9 | 56.6 | 94.0 | haztrip | extracted | met |
+| trim_step | 5 mV max | 2.7 | 2.0 | 3.4 | haztrip | extracted | met |
+| schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip | schematic | met |
+| schmitt_flag | 0 points | 0 | 0 | 0 | haztrip | schematic | met |
+| decision_time | 1000 ns max, slow | | 3.17 | | haztrip | extracted | met |
+| decision_time | 1000 ns max, slow | | 3.21 | | comparator | extracted (Magic's netlist) | met |
+| supply_current | 60 nA max, tt | 27.6 | | | haztrip | comparator extracted | met |
+| function_typical | 0 codes, tt | 0 | | | haztrip | comparator extracted | met |
+| function | 2 codes max | 0 | 1 | 1 | haztrip | comparator extracted | met |
+| model_agreement, logic_bench, logic_reset, flow rows | | | | | | | not built |
 
-Trip points at trim word 32 (mV, run `haztrip`, trip bench, schematic):
+Run `comparator` also found zero DRC errors in the KLayout and Magic decks, an LVS match, an area of 11,465 um2 and 2765 fF of wiring capacitance, and its planted layout fault was caught by lvs. The faults check of run `haztrip` caught the thin Schmitt detector (schmitt_trip_rise) and the bit-3 units drawn at partner width (trip_step_max).
+
+Trip points at trim word 32 (mV, run `haztrip`, trip bench, comparator extracted):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 30.4 | 40.4 | 50.3 | 60.0 | 69.6 | 79.1 | 88.8 | 98.5 | 108.0 | 117.7 | 127.5 | 137.2 | 147.2 | 157.1 | 167.3 | 177.6 |
-| slow | 34.5 | 42.9 | 51.1 | 59.4 | 67.6 | 75.8 | 83.8 | 91.7 | 99.7 | 107.9 | 116.4 | 124.6 | 132.8 | 141.0 | 149.4 | 157.1 |
-| fast | 23.6 | 35.5 | 46.9 | 58.6 | 69.9 | 81.6 | 92.7 | 104.2 | 116.0 | 127.3 | 139.2 | 151.2 | 162.9 | 175.2 | 187.0 | 198.5 |
+| tt | 34.8 | 46.1 | 55.5 | 66.5 | 75.8 | 86.6 | 95.7 | 106.3 | 115.5 | 125.9 | 134.5 | 144.5 | 153.8 | 164.3 | 174.2 | 185.3 |
+| slow | 34.1 | 43.8 | 52.3 | 61.7 | 70.1 | 78.3 | 86.6 | 95.6 | 103.2 | 112.3 | 120.0 | 128.8 | 136.6 | 145.3 | 152.9 | 161.6 |
+| fast | 35.9 | 49.0 | 59.7 | 72.6 | 83.3 | 96.2 | 106.8 | 120.2 | 131.2 | 143.8 | 155.2 | 167.6 | 178.8 | 192.1 | 204.1 | 217.1 |
 
-The mean step is 9.8 mV at typical, 8.2 mV at slow and 11.7 mV at fast, and every trip lies within 1.3 mV of the line through codes 0 and 15 (computed from the trips above). The trim search moves code 8 onto 100 mV, at word 36 at typical, 32 at slow and 38 at fast in the system bench, and at words 33 to 43, 28 to 41 and 35 to 44 over the mismatch samples of the trim bench. The mean step still moves by -17% and +19% between the corners, which is the largest part of the trimmed error at slow and fast.
+The mean step is 10.0 mV at typical, 8.5 mV at slow and 12.1 mV at fast, and the bow (largest distance from the line through codes 0 and 15) is 1.61, 2.06 and 2.05 mV (bow_mv of the trip bench). Odd steps run 1 to 2 mV larger than even ones. The trim search moves code 8 onto 100 mV, at word 39 at typical, 34 at slow and 44 at fast in the system bench, and at words 37 to 40, 31 to 35 and 41 to 45 over the mismatch samples of the trim bench. Over those samples the trimmed steps lie between 6.96 and 13.70 mV, so the 7 to 13 mV aimed for is missed by 0.04 mV at slow and 0.7 mV at fast, while the 5 and 15 mV limits are met. The mean step still moves by -15.3% at slow and +20.4% at fast against typical (from the trips above), which is the largest part of the trimmed error at slow and fast.
 
-One comparator transient of two 1 us clock periods took 3.2 to 3.3 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), and a trip search needs 5 to 10 of them. The whole CI run on a clean clone took 2627 s of wall time on 8 cores, of which 2312 s were the specification rows and 313 s the two planted faults.
+One comparator transient of two 1 us clock periods took 2.6 to 2.9 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), and a trip needs four probes once its window is seeded. The whole CI run took 2257 s of wall time on 8 cores, of which 1570 s were the specification rows of run `haztrip`, 211 s its two planted faults and about 470 s run `comparator`.
 
 Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review of the plan.
