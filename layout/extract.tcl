@@ -40,6 +40,24 @@ proc group_key {nets model values} {
     return [list [list $model [dict get $values w] [dict get $values l] $gate $body {*}$ends] [lindex $ends 0]]
 }
 
+# Sort and number the transistors and capacitors
+# Magic writes them in an order that changes from one extraction to the next,
+# and the order alone moved trips by up to 0.4 mV between two CI runs.
+proc ordered {elements} {
+    set lines {}
+    foreach kind {X C} {
+        set index 0
+        foreach body [lsort [lmap element $elements {
+            if {[lindex $element 0] ne $kind} continue
+            join [lindex $element 1]
+        }]] {
+            lappend lines "$kind$index $body"
+            incr index
+        }
+    }
+    return $lines
+}
+
 proc extract_comparator {cell gds netlist} {
     set ports [schematic_ports spice/$cell.spice $cell]
 
@@ -115,6 +133,7 @@ proc extract_comparator {cell gds netlist} {
     set fingers 0
     set capacitance 0.0
     set out {}
+    set elements {}
     foreach line $lines {
         if {[parse_device $line nets model values]} {
             lassign [group_key $nets $model $values] key low
@@ -136,12 +155,18 @@ proc extract_comparator {cell gds netlist} {
             }
             incr instances
             incr fingers $multiplier
+            lappend elements [list X [lrange $line 1 end]]
+            continue
         } elseif {[regexp {^C\S+ \S+ \S+ 0( |$)} $line]} {
             continue
-        } elseif {[regexp {^C\S+ \S+ \S+ ([0-9.eE+-]+)([fp])( |$)} $line -> value unit]} {
+        } elseif {[regexp {^C\S+ (\S+) (\S+) (([0-9.eE+-]+)([fp]))( |$)} $line -> first second text value unit]} {
             set capacitance [expr {$capacitance + $value * ($unit eq "p" ? 1000.0 : 1.0)}]
+            lappend elements [list C [concat [lsort [list $first $second]] $text]]
+            continue
         } elseif {[string match C* $line]} {
             error "unknown capacitor value in: $line"
+        } elseif {[string match -nocase .ends* $line]} {
+            lappend out {*}[ordered $elements]
         }
         lappend out $line
     }
