@@ -170,6 +170,9 @@ Extracted step raised by the output coupling
 Extracted probes slowed by single fingers
    Magic's netlist of the drawn comparator holds 685 transistors, most of them single fingers of a wider device, and 70% of a probe's time went to loading them. ``make layout`` now also runs layout/extract.tcl, which extracts the same capacitance in Magic and merges each group of parallel fingers into one instance with ``m`` and the kit's ``mult``, 348 instances in all. Magic's merge gives a group its first finger's junctions, which put 3.9 um2 too much drain junction on ds and lowered every trip at typical by about 0.6 mV, so the script gives each instance the mean junction of its fingers. The kit's models scale mismatch with ``mult``, so a merged group draws the mismatch of its whole width (operating-point current spread of 19.2 uA for ``m=5 mult=5`` against 18.6 uA for five separate fingers, 200 copies each). The trip bench then takes 1.8 s a transient at typical against 4.0 s, with every trip within 0.06 mV of Magic's netlist at typical and 0.17 mV at slow (pairs of trip runs started together, extracted). signoff/haztrip.toml simulates the merged netlist, and signoff/comparator.toml keeps Magic's own for its decision bench.
 
+Figures that moved between identical runs
+   Two CI runs of the same circuit (commits b482dac and 81ddc76, which differ only in the Makefile, the README and one reason in signoff/pending) gave trips at trim word 32 that differed by up to 0.15 mV, trimmed errors by up to 0.18 mV, and trim_step at fast 3.44 mV against 3.83 mV. The two merged netlists held the same transistors and capacitors, but Magic wrote them in another order and under other names in each extraction, and ngspice's answer near a trip depends on that order at the level of the search resolution. layout/extract.tcl now sorts the transistors and capacitors and numbers them in that order, so two extractions of one layout give the same file. The remaining spread of about one resolution step is the resolution of the figures. The new order also hands the fixed-seed mismatch draws to other devices, so the mismatch figures of later runs are those of other samples (untrimmed error 22.0 mV at worst against 19.1 mV, CI run of commit b406036 against that of b482dac). It also made the transients slower under a full machine, 4.0 to 4.7 s against 3.1 to 3.3 s, and the CI run took 2615 s against 2010 s. An order that keeps the determinism and the speed has not been found yet.
+
 Schmitt detector and level shifter
 ----------------------------------
 

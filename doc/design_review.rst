@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 26 were met while the corners and mismatch were closed and the comparator was drawn. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Unless a row says extracted, its haztrip.sim figures come from the schematic with 8 um base units, made before the base units were widened to 8.91 um for the drawn comparator. Run haztrip in the README has the figures of this release, with the comparator extracted.
+The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 27 were met while the corners and mismatch were closed and the comparator was drawn. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Unless a row says extracted, its haztrip.sim figures come from the schematic with 8 um base units, made before the base units were widened to 8.91 um for the drawn comparator. Run haztrip in the README has the figures of this release, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - medium
      - The fault now draws and netlists the bit-3 sense units at partner width, so LVS matches and the extracted trip curve carries the slip. A missed window doubles in width at each move, and the faulted trip bench reports the wide step (trip at fast, faulted copy, extracted).
      - faults check of signoff/haztrip.toml (trip_step_max); search library test of a trip eight windows away
+   * - 27
+     - CI figures not repeatable. Two CI runs of the same circuit differed by up to 0.15 mV in the trips at word 32 and 0.4 mV in trim_step at fast, because Magic wrote the extracted netlist in another order each time.
+     - low
+     - layout/extract.tcl sorts and numbers the transistors and capacitors, so every extraction of one layout gives the same netlist (two runs of ``make layout`` compared byte for byte). The figures keep the uncertainty of their search resolution, 0.2 mV for a trip and 0.4 mV over the trim words. The sorted netlist made the CI run slower, 2615 s against 2010 s, which stays open in signoff/pending.
+     - ``make layout`` in CI

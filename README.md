@@ -98,17 +98,17 @@ Trips are found by successive approximation of the headroom to 0.2 mV (0.4 mV ov
 
 ## Status
 
-The figures below come from the CI run on a clean clone of commit b482dac, which holds the circuits, layout and benches of this release. Run `haztrip` is `signoff run signoff/haztrip.toml` and run `comparator` is `signoff run signoff/comparator.toml`, both as `make test` ran them there. In run `haztrip` the comparator is simulated as extracted from its layout (wiring capacitance, parallel fingers merged by layout/extract.tcl), and the latch, Schmitt detector, level shifter and kit cells as schematics. Run `comparator` simulates Magic's own extraction of the comparator. Mismatch rows use 8 fixed-seed samples, and their figure is the worst sample.
+The figures below come from the CI run on a clean clone of commit b406036, which holds the circuits, layout and benches of this release. Run `haztrip` is `signoff run signoff/haztrip.toml` and run `comparator` is `signoff run signoff/comparator.toml`, both as `make test` ran them there. In run `haztrip` the comparator is simulated as extracted from its layout (wiring capacitance, parallel fingers merged by layout/extract.tcl), and the latch, Schmitt detector, level shifter and kit cells as schematics. Run `comparator` simulates Magic's own extraction of the comparator. Mismatch rows use 8 fixed-seed samples, and their figure is the worst sample.
 
 | Row | Limit | tt | slow | fast | Run | Netlist | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| trip_step_min | 5 mV min | 8.53 | 7.51 | 10.67 | haztrip | extracted | met |
-| trip_step_max | 15 mV max | 11.32 | 9.67 | 13.41 | haztrip | extracted | met |
-| trip_error_trimmed | 20 mV max | 3.1 | 12.6 | 15.7 | haztrip | extracted | met |
-| trip_error_untrimmed (stretch) | 30 mV max | 19.1 | | | haztrip | extracted | met, gates nothing |
-| trim_span_down | 40 mV min | 63.7 | 50.9 | 79.7 | haztrip | extracted | met |
-| trim_span_up | 40 mV min | 71.9 | 56.6 | 94.0 | haztrip | extracted | met |
-| trim_step | 5 mV max | 2.7 | 2.0 | 3.4 | haztrip | extracted | met |
+| trip_step_min | 5 mV min | 8.53 | 7.32 | 10.67 | haztrip | extracted | met |
+| trip_step_max | 15 mV max | 11.31 | 9.67 | 13.41 | haztrip | extracted | met |
+| trip_error_trimmed | 20 mV max | 3.6 | 13.2 | 15.5 | haztrip | extracted | met |
+| trip_error_untrimmed (stretch) | 30 mV max | 22.0 | | | haztrip | extracted | met, gates nothing |
+| trim_span_down | 40 mV min | 63.5 | 50.7 | 79.5 | haztrip | extracted | met |
+| trim_span_up | 40 mV min | 71.7 | 56.3 | 94.0 | haztrip | extracted | met |
+| trim_step | 5 mV max | 2.8 | 2.2 | 3.5 | haztrip | extracted | met |
 | schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip | schematic | met |
 | schmitt_flag | 0 points | 0 | 0 | 0 | haztrip | schematic | met |
 | decision_time | 1000 ns max, slow | | 3.17 | | haztrip | extracted | met |
@@ -124,12 +124,12 @@ Trip points at trim word 32 (mV, run `haztrip`, trip bench, comparator extracted
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 34.8 | 46.1 | 55.5 | 66.5 | 75.8 | 86.6 | 95.7 | 106.3 | 115.5 | 125.9 | 134.5 | 144.5 | 153.8 | 164.3 | 174.2 | 185.3 |
-| slow | 34.1 | 43.8 | 52.3 | 61.7 | 70.1 | 78.3 | 86.6 | 95.6 | 103.2 | 112.3 | 120.0 | 128.8 | 136.6 | 145.3 | 152.9 | 161.6 |
-| fast | 35.9 | 49.0 | 59.7 | 72.6 | 83.3 | 96.2 | 106.8 | 120.2 | 131.2 | 143.8 | 155.2 | 167.6 | 178.8 | 192.1 | 204.1 | 217.1 |
+| tt | 34.8 | 46.1 | 55.5 | 66.5 | 75.9 | 86.7 | 95.7 | 106.3 | 115.3 | 125.9 | 134.5 | 144.5 | 154.0 | 164.2 | 174.1 | 185.3 |
+| slow | 34.1 | 43.8 | 52.3 | 61.7 | 70.1 | 78.3 | 86.6 | 95.7 | 103.0 | 112.3 | 120.0 | 128.9 | 136.6 | 145.1 | 152.9 | 161.5 |
+| fast | 35.9 | 49.0 | 59.7 | 72.6 | 83.3 | 96.2 | 106.8 | 120.2 | 131.2 | 143.8 | 155.2 | 167.6 | 178.8 | 192.1 | 204.0 | 217.2 |
 
-The mean step is 10.0 mV at typical, 8.5 mV at slow and 12.1 mV at fast, and the bow (largest distance from the line through codes 0 and 15) is 1.61, 2.06 and 2.05 mV (bow_mv of the trip bench). Odd steps run 1 to 2 mV larger than even ones. The trim search moves code 8 onto 100 mV, at word 39 at typical, 34 at slow and 44 at fast in the system bench, and at words 37 to 40, 31 to 35 and 41 to 45 over the mismatch samples of the trim bench. Over those samples the trimmed steps lie between 6.96 and 13.70 mV, so the 7 to 13 mV aimed for is missed by 0.04 mV at slow and 0.7 mV at fast, while the 5 and 15 mV limits are met. The mean step still moves by -15.3% at slow and +20.4% at fast against typical (from the trips above), which is the largest part of the trimmed error at slow and fast.
+The mean step is 10.0 mV at typical, 8.5 mV at slow and 12.1 mV at fast, and the bow (largest distance from the line through codes 0 and 15) is 1.69, 2.09 and 2.14 mV (bow_mv of the trip bench). Odd steps run 1 to 2 mV larger than even ones. The trim search moves code 8 onto 100 mV, at word 39 at typical, 34 at slow and 44 at fast in the system bench, and at words 37 to 42, 32 to 37 and 42 to 46 over the mismatch samples of the trim bench. Over those samples the trimmed steps lie between 6.82 and 13.70 mV, so the 7 to 13 mV aimed for is missed by 0.18 mV at slow and 0.7 mV at fast, while the 5 and 15 mV limits are met. The mean step still moves by -15.4% at slow and +20.5% at fast against typical (from the trips above), which is the largest part of the trimmed error at slow and fast.
 
-One comparator transient of two 1 us clock periods took 2.6 to 2.9 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), and a trip needs four probes once its window is seeded. The whole CI run took 2257 s of wall time on 8 cores, of which 1570 s were the specification rows of run `haztrip`, 211 s its two planted faults and about 470 s run `comparator`.
+One comparator transient of two 1 us clock periods took 4.0 to 4.7 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), and a trip needs four probes once its window is seeded. The whole CI run took 2615 s of wall time on 8 cores, of which 2254 s were the specification rows of run `haztrip` and 334 s its planted faults, with run `comparator` (about 880 s) alongside. The CI run of commit 81ddc76, whose extraction was written in Magic's own order, took 2010 s, with 3.1 to 3.3 s a transient. The fixed order that makes repeated runs agree costs that time, and CI stays over the 30 minutes aimed for.
 
 Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review of the plan.
