@@ -167,8 +167,13 @@ proc extract_comparator {cell gds netlist} {
             error "unknown capacitor value in: $line"
         } elseif {[string match -nocase .ends* $line]} {
             lappend out {*}[ordered $elements]
+            set elements {}
+            set ended 1
         }
         lappend out $line
+    }
+    if {![info exists ended] || [llength $elements] > 0} {
+        error "$netlist has elements after its .ends, or no .ends"
     }
     set deck [open $netlist w]
     puts -nonewline $deck [join $out \n]
