@@ -125,8 +125,9 @@ proc search::curve {probe codes first_low first_high step_low step_high {resolut
     set previous_code ""
     set steps [dict create]
     foreach code $codes {
+        set consecutive [expr {$previous ne "" && $code == $previous_code + 1}]
         set predicted ""
-        if {$spread > 0 && $previous ne "" && $code == $previous_code + 1} {
+        if {$spread > 0 && $consecutive} {
             set predicted [predicted_step $steps [carry_kind $code]]
         }
         if {$previous eq ""} {
@@ -141,7 +142,7 @@ proc search::curve {probe codes first_low first_high step_low step_high {resolut
         }
         set found [trip [list {*}$probe $code] $low $high $resolution]
         set trip [dict get $found trip]
-        if {$previous ne "" && $code == $previous_code + 1} {
+        if {$consecutive} {
             record_step steps [carry_kind $code] [expr {$trip - $previous}]
         }
         set previous $trip
