@@ -71,8 +71,18 @@ signoff: layout
 test: rtl unit signoff
 
 # Whole circuit at typical, with the code found at each headroom
-run:
-	signoff sim signoff/haztrip.toml system --corner tt
+# The bench's own log is followed while it runs, because signoff sim prints
+# only the figures once the bench has ended.
+RUN := build/run
+
+run: layout
+	@rm -rf $(RUN); mkdir -p $(RUN); \
+	echo "run: whole circuit at typical, trim search then six scenarios (about 5 minutes)"; \
+	signoff sim signoff/haztrip.toml system --corner tt --out $(RUN)/sim > $(RUN)/sim.log 2>&1 & sim=$$!; \
+	tail --pid=$$sim -n +1 -F $(RUN)/sim/spec/system/tt/command.log 2>/dev/null | grep --line-buffered -E '^(system|trim):'; \
+	wait $$sim; status=$$?; \
+	cat $(RUN)/sim.log; \
+	exit $$status
 
 # Record runs outside CI on the schematics, three simulations at a time
 .PHONY: hysteresis pindrivers crossings

@@ -76,13 +76,20 @@ fixture::main {
     set word [fixture::trim_search 0.100]
     ngspice::stop
 
+    puts "system: trim word $word, then [expr {[llength $scenarios] / 5}] scenarios, each a transient of its own"
     set vvp [cosim::compile [fixture::setting SIGNOFF_DIR]]
     set worst 0
     foreach {name eh code over harvest} $scenarios {
         set begin [clock seconds]
         set answer [scenario $name $eh $word $vvp $code $harvest]
         set error [figures::code_error $answer $code $over $harvest]
-        puts "system: $name gave result [dict get $answer result] over [dict get $answer over] harvest [dict get $answer harvest], expected $code over $over harvest $harvest, error $error, [expr {[clock seconds] - $begin}] s"
+        lassign $eh kind value
+        if {$kind eq "headroom"} {
+            set where [format "headroom %.0f mV" [expr {$value * 1e3}]]
+        } else {
+            set where [format "V_EH %.2f V, no harvest" $value]
+        }
+        puts "system: $where: code [dict get $answer result] returned, $code expected; over [dict get $answer over] and harvest [dict get $answer harvest] returned, $over and $harvest expected; error $error codes, [expr {[clock seconds] - $begin}] s"
         set worst [expr {max($worst, $error)}]
     }
     figures::print code_error $worst 1.0 0

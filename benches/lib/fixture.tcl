@@ -239,6 +239,8 @@ proc fixture::transient_seconds {} {
 
 # Run a bench body, stopping ngspice and failing the run on any error
 proc fixture::main {body} {
+    # Flush each line, so that a log followed while the bench runs shows its progress
+    fconfigure stdout -buffering line
     if {[catch {uplevel #0 $body} message]} {
         puts "bench failed: $message"
         ngspice::stop
