@@ -103,18 +103,21 @@ while k lt strobes
 
   let level = -1e9
   meas tran level find v(eh_ok) at=$&t_sample
+  let flag_level = -1e9
+  meas tran flag_level find v(flag) at=$&t_sample
   let v_sample = -1e9
   meas tran v_sample find v(veh) at=$&t_sample
   let leak_high = -1e9
   meas tran leak_high max v(eh_ok) from=$&t_quiet to=$&t_next
   let i_mean = -1e9
   meas tran i_mean avg i(vdetector) from=$&t_quiet to=$&t_next
-  if level lt -1e8 | v_sample lt -1e8 | leak_high lt -1e8 | i_mean lt -1e8
+  if level lt -1e8 | flag_level lt -1e8 | v_sample lt -1e8 | leak_high lt -1e8 | i_mean lt -1e8
     echo "schmitt: a measure failed at strobe $&k"
     let ok = 0
   end
 
   if ok
+    echo "schmitt: transfer at $&t_sample s: V_EH $&v_sample V, flag $&flag_level V, eh_ok $&level V"
     if t_sample lt turn
       let trip = trip_rise
     else

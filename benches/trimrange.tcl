@@ -49,7 +49,7 @@ fixture::main {
     set curve {}
     for {set word 0} {$word < 64} {incr word} {
         lappend curve $trips($word)
-        puts "trimrange: word $word trips at [format %.2f [expr {$trips($word) * 1e3}]] mV"
+        figures::print trip_word${word}_mv $trips($word) 1e3
     }
 
     # report the reach either side of word 32 and the largest step

@@ -1,0 +1,263 @@
+# Datasheet tables from a sign-off run
+
+namespace eval datasheet {
+    variable corners {tt slow fast}
+}
+
+# Read the figures that one bench log printed as name = value
+proc datasheet::figures {path} {
+    if {![file isfile $path]} {
+        error "no bench log $path"
+    }
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set values [dict create]
+    foreach line $lines {
+        if {![regexp {^(\w+) = (.*)$} $line -> name value]} {
+            continue
+        }
+        set value [string trim $value]
+        if {![string is double -strict $value] || $value != $value} {
+            error "garbled figure in $path: '$line'"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "no figures in $path"
+    }
+    return $values
+}
+
+# Every command log of a bench under a run folder, as a dict of place and path
+# The place is the folder below spec/BENCH, such as tt, or a corner and a sample.
+proc datasheet::logs {run bench} {
+    set base [file join $run spec $bench]
+    if {![file isdirectory $base]} {
+        error "the run $run has no folder for bench $bench"
+    }
+    set found [dict create]
+    set pending [list $base]
+    while {[llength $pending] > 0} {
+        set folder [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+        foreach entry [lsort [glob -nocomplain -directory $folder *]] {
+            if {[file isdirectory $entry]} {
+                lappend pending $entry
+            } elseif {[file tail $entry] in {command.log run.log}} {
+                set place [string range [file dirname $entry] [string length $base]+1 end]
+                dict set found $place $entry
+            }
+        }
+    }
+    if {[dict size $found] == 0} {
+        error "no logs of bench $bench under $base"
+    }
+    return $found
+}
+
+# Values of figures named by a pattern with an index from 0
+proc datasheet::series {values pattern count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set name [format $pattern $index]
+        if {![dict exists $values $name]} {
+            error "figure $name is missing"
+        }
+        lappend result [dict get $values $name]
+    }
+    return $result
+}
+
+# Trip errors against 20 + 10 code mV, trips in mV
+proc datasheet::errors {trips} {
+    if {[llength $trips] != 16} {
+        error "expected 16 trips, got [llength $trips]"
+    }
+    set result {}
+    set code 0
+    foreach trip $trips {
+        lappend result [expr {$trip - (20.0 + 10.0 * $code)}]
+        incr code
+    }
+    return $result
+}
+
+# Largest trip error over a dict of place and 16 trips, as place, code and error
+proc datasheet::worst {curves} {
+    if {[dict size $curves] == 0} {
+        error "no curves"
+    }
+    set pick {}
+    set largest -1.0
+    dict for {place trips} $curves {
+        set code 0
+        foreach error [errors $trips] {
+            if {abs($error) > $largest} {
+                set largest [expr {abs($error)}]
+                set pick [list $place $code $error]
+            }
+            incr code
+        }
+    }
+    return $pick
+}
+
+# Schmitt transfer points from the schmitt bench log, as time, V_EH, flag and eh_ok
+proc datasheet::transfer {path} {
+    if {![file isfile $path]} {
+        error "no bench log $path"
+    }
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set number {[-+0-9.eE]+}
+    set points {}
+    foreach line $lines {
+        if {![string match "schmitt: transfer*" $line]} {
+            continue
+        }
+        if {![regexp "^schmitt: transfer at ($number) s: V_EH ($number) V, flag ($number) V, eh_ok ($number) V\$" $line -> time eh flag ok]
+                || ![string is double -strict $time] || ![string is double -strict $eh]
+                || ![string is double -strict $flag] || ![string is double -strict $ok]} {
+            error "garbled transfer line in $path: '$line'"
+        }
+        lappend points [list $time $eh $flag $ok]
+    }
+    if {[llength $points] == 0} {
+        error "no transfer lines in $path"
+    }
+    return $points
+}
+
+# Write a table with a header of comment lines
+proc datasheet::write_table {path header blocks} {
+    set file [open $path w]
+    foreach line $header {
+        puts $file "# $line"
+    }
+    set first 1
+    foreach block $blocks {
+        if {!$first} {
+            puts $file "\n"
+        }
+        set first 0
+        foreach row $block {
+            puts $file [join $row " "]
+        }
+    }
+    close $file
+    puts "datasheet: wrote $path"
+}
+
+# Figures of one bench at one place
+proc datasheet::at {run bench place} {
+    set logs [logs $run $bench]
+    if {![dict exists $logs $place]} {
+        error "bench $bench has no run at $place in $run (found [dict keys $logs])"
+    }
+    return [figures [dict get $logs $place]]
+}
+
+# Write every table of the datasheet from one run
+proc datasheet::tables {run label out} {
+    variable corners
+    file mkdir $out
+    set origin "Generated by records/datasheet.tcl from $label ($run). Do not edit."
+
+    # trips at word 32, with the ideal line and the error band
+    set curves {}
+    foreach corner $corners {
+        lappend curves [series [at $run trip $corner] trip_code%d_mv 16]
+    }
+    set rows {}
+    for {set code 0} {$code < 16} {incr code} {
+        set ideal [expr {20.0 + 10.0 * $code}]
+        set row [list $code]
+        foreach curve $curves {
+            lappend row [lindex $curve $code]
+        }
+        lappend rows [concat $row [list $ideal [expr {$ideal - 20}] [expr {$ideal + 20}]]]
+    }
+    write_table [file join $out trips.dat] [list $origin "code $corners ideal low high (mV), trip bench, trim word 32"] [list $rows]
+
+    # trimmed error of every mismatch sample, one block each
+    set blocks {}
+    set places {}
+    set summary {}
+    foreach corner $corners {
+        set samples [dict create]
+        dict for {place path} [logs $run trim] {
+            if {$place eq $corner || [string match $corner/* $place]} {
+                dict set samples $place [series [figures $path] trip_code%d_mv 16]
+            }
+        }
+        if {[dict size $samples] == 0} {
+            error "the trim bench has no run at $corner in $run"
+        }
+        dict for {place trips} $samples {
+            set rows {}
+            set code 0
+            foreach error [errors $trips] {
+                lappend rows [list $code [format %.3f $error]]
+                incr code
+            }
+            lappend blocks $rows
+            lappend places $place
+        }
+        lassign [worst $samples] place code error
+        lappend summary "$corner: [dict size $samples] samples, largest error [format %.2f $error] mV at code $code ($place)"
+    }
+    write_table [file join $out trim_error.dat] [list $origin "code error (mV) after the trim search, one block a sample: $places"] $blocks
+
+    # code-8 trip against the trim word
+    set curves {}
+    foreach corner $corners {
+        lappend curves [series [at $run trimrange $corner] trip_word%d_mv 64]
+    }
+    set rows {}
+    for {set word 0} {$word < 64} {incr word} {
+        set row [list $word]
+        foreach curve $curves {
+            lappend row [lindex $curve $word]
+        }
+        lappend rows $row
+    }
+    write_table [file join $out trim_curve.dat] [list $origin "word $corners (mV), code-8 trip, trimrange bench"] [list $rows]
+
+    # Schmitt transfer at typical, rising and falling branches
+    set logs [logs $run schmitt]
+    if {![dict exists $logs tt]} {
+        error "the schmitt bench has no run at tt in $run"
+    }
+    set points [transfer [dict get $logs tt]]
+    set turn [lindex [lsort -real -index 1 $points] end 0]
+    set rising {}
+    set falling {}
+    foreach point $points {
+        lassign $point time eh flag ok
+        if {$time <= $turn} {
+            lappend rising [list $eh $flag $ok]
+        } else {
+            lappend falling [list $eh $flag $ok]
+        }
+    }
+    write_table [file join $out schmitt.dat] [list $origin "V_EH flag eh_ok (V) at each ls_en strobe, schmitt bench at tt, rising then falling"] [list $rising $falling]
+
+    set file [open [file join $out summary.txt] w]
+    puts $file "# $origin"
+    puts $file [join $summary \n]
+    close $file
+    puts [join $summary \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh records/datasheet.tcl RUN_FOLDER LABEL OUT_FOLDER"
+        exit 2
+    }
+    if {[catch {datasheet::tables {*}$argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}
