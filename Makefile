@@ -84,6 +84,11 @@ run: layout
 	cat $(RUN)/sim.log; \
 	exit $$status
 
+# Search logic through the stock flow, then its routed timing at the slow and fast libraries
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl build/flow
+
 # Record runs outside CI on the schematics, three simulations at a time
 .PHONY: hysteresis pindrivers crossings
 RECORDS := build/records
