@@ -227,6 +227,21 @@ Trip windows that missed on the drawn comparator's alternating steps
 Trip window that could not reach a wide step
    The planted fault that draws bit 3 at partner width makes the step into code 8 about 45 mV at fast. A window that missed was moved by its own width six times, which reaches about 20 mV, so the trip bench stopped with "no trip within 7 windows" instead of reporting the step. A missed window now doubles in width at each move, so six moves reach about 200 mV, and the faulted bench reports the code-8 step (trip at fast, faulted copy, extracted).
 
+Model, logic and flow
+---------------------
+
+A narrow code unit barely moved its bit
+   The first planted fault meant to move a figure of the model drew the four sense-side units of code bit 2 with the 0.84 um trim device instead of the 1 um unit. The extracted trip curve at typical hardly moved: bit 2 weighed 39.8 mV against 41.1 mV, and trip_step_min was still 8.1 mV (trip at tt, faulted copy, extracted). A bit's weight is S times ln((W_sense + w)/W_sense) + ln(W_ref/(W_ref - 3w)), and with about 217 um on the sense side and about 200 um on the reference side at code 0 the partners that leave the reference side give about three quarters of it. The fault now draws one bit-2 partner with the 8.91 um base device, which puts 25.1 mV into the step from code 3 to code 4 and makes code 8 fall below code 7 (-6.8 mV) at typical (same bench and copy), so trip_step_max catches it. The same arithmetic tells you that the partners, not the sense units, set the code steps, so their matching matters most.
+
+Icarus takes no output arguments in functions
+   Icarus 13 stops on a function with an output argument ("Function arguments must be input ports"). The logic bench works out the expected code in a task.
+
+No derate report in the installed OpenSTA
+   OpenSTA 3.1.0 has no report_timing_derate, so the first timing script stopped with "invalid command name". The 5% derates are set in the search's SDC, where the flow's repair and the final timing both read them.
+
+KLayout wrote to the root folder with an empty HOME
+   With HOME empty, as in CI, the GDS merge of the flow's last stage created /.klayout. The flow script sets HOME to its own output folder when HOME is empty.
+
 Records outside CI
 ------------------
 

@@ -147,3 +147,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - low
      - layout/extract.tcl sorts and numbers the transistors and capacitors, so every extraction of one layout gives the same netlist (two runs of ``make layout`` compared byte for byte). The figures keep the uncertainty of their search resolution, 0.2 mV for a trip and 0.4 mV over the trim words. The sorted netlist made the CI run slower, 2615 s against 2010 s, which stays open in signoff/pending.
      - ``make layout`` in CI
+   * - 38
+     - The main job did not start from a fresh clone. ``make run`` stopped at once with "there is no file build/layout/haztrip_comparator_extracted.spice", because the run target did not build the layout that every bench simulates, and once the layout was built by hand it printed only the two figures after 4.5 minutes.
+     - medium
+     - The run target builds the layout first, and follows the system bench's own log while it runs, so that each scenario prints its headroom with the code returned and the code expected. The bench flushes every line as it prints it.
+     - ``make run`` in a fresh clone with an empty HOME: exit 0 after 4 min 48 s on 8 shared cores, six scenario lines, code_error 0 (clone of commit 9a78f1e, comparator extracted)

@@ -4,16 +4,21 @@ namespace eval datasheet {
     variable corners {tt slow fast}
 }
 
-# Read the figures that one bench log printed as name = value
-proc datasheet::figures {path} {
+# Read the lines of one bench log
+proc datasheet::lines {path} {
     if {![file isfile $path]} {
         error "no bench log $path"
     }
     set file [open $path]
     set lines [split [read $file] \n]
     close $file
+    return $lines
+}
+
+# Read the figures that one bench log printed as name = value
+proc datasheet::figures {path} {
     set values [dict create]
-    foreach line $lines {
+    foreach line [lines $path] {
         if {![regexp {^(\w+) = (.*)$} $line -> name value]} {
             continue
         }
@@ -105,15 +110,9 @@ proc datasheet::worst {curves} {
 
 # Schmitt transfer points from the schmitt bench log, as time, V_EH, flag and eh_ok
 proc datasheet::transfer {path} {
-    if {![file isfile $path]} {
-        error "no bench log $path"
-    }
-    set file [open $path]
-    set lines [split [read $file] \n]
-    close $file
     set number {[-+0-9.eE]+}
     set points {}
-    foreach line $lines {
+    foreach line [lines $path] {
         if {![string match "schmitt: transfer*" $line]} {
             continue
         }

@@ -2,7 +2,7 @@
 
 Haztrip is a reference-free headroom monitor for an indoor-photovoltaic power manager on SKY130. It tells the power manager how far the harvester node V_EH sits below the store V_STORE, as a 4-bit code whose sixteen trip points are meant to lie 10 mV apart from 20 to 170 mV of V_STORE − V_EH. A clocked comparator compares V_EH with V_STORE directly. Its offset, and so its trip point, is set by binary-sized input units that the code moves onto the sense side, so the monitor needs no reference voltage and no divider, and the trip follows V_STORE by construction. A 6-bit trim word on pins removes the residual offset at one code.
 
-This release holds transistor schematics of every block, the drawn comparator, the search logic, and the benches. Every bench simulates the comparator as extracted from its layout and the other blocks as schematics. Several rows of the specification are still open (see [Status](#status)).
+This release holds transistor schematics of every block, the drawn comparator, the search logic with its self-checking bench and its placed and routed layout, a real-number model of the analog blocks, and the benches. Every transistor bench simulates the comparator as extracted from its layout and the other blocks as schematics. The datasheet in doc/datasheet.rst is the user guide for integration. Several rows of the plan are still open (see [Status](#status)).
 
 ## Block diagram
 
@@ -34,6 +34,8 @@ Every block but the Schmitt detector runs from V_STORE. The Schmitt detector run
 | Comparator extraction | layout/extract.tcl | Magic script that extracts the drawn comparator's wiring capacitance and merges each group of parallel fingers into one instance (`m` and `mult`, mean junctions), the netlist that signoff/haztrip.toml simulates |
 | Top | spice/haztrip.spice | instances only |
 | Search | rtl/haztrip_search.sv | counter and small state machine, synthesisable |
+| Search layout | flow/run.tcl, flow/config.mk, flow/haztrip_search.sdc | the kit's stock OpenROAD flow on haztrip_search (sky130hd), 100 ns clock, repaired at the slow and fast libraries |
+| Model | model/haztrip_model.sv | real-number model of the comparator with its output latch, and of the Schmitt flag behind the level shifter, for system simulation |
 
 ### Ports of the top
 
@@ -66,14 +68,16 @@ haztrip_search runs on the comparator clock. It samples above and moves the code
 
 ## Using it
 
-You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys (with read_slang), Magic, Netgen, KLayout, Tcl, and `signoff`, the project's sign-off command. The kit is taken from `$PDK_ROOT` (default /opt/pdk) with `PDK=sky130A`.
+You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys (with read_slang), Magic, Netgen, KLayout, OpenROAD with OpenSTA and OpenROAD-flow-scripts (at `$FLOW_HOME`, default /opt/orfs/flow), Tcl, and `signoff`, the project's sign-off command. The datasheet plots need gnuplot (Debian's gnuplot-nox). The kit is taken from `$PDK_ROOT` (default /opt/pdk) with `PDK=sky130A`.
 
 | Command | What it does |
 | --- | --- |
 | `make test` | builds the logic, runs the unit tests of the bench library and the logic, then `signoff run` on every configuration in signoff/, side by side, and prints each log when both have ended |
 | `make layout` | draws the comparator into build/layout/haztrip_comparator.gds and extracts it, with parallel fingers merged, into build/layout/haztrip_comparator_extracted.spice (`make test` runs it first) |
 | `make layout-plot` | draws doc/comparator_layout.png from that layout |
-| `make run` | the whole circuit with its search logic at the typical corner (the system bench) |
+| `make run` | builds the layout, then runs the whole circuit with its search logic at the typical corner (the system bench), printing each scenario's headroom with the code returned and the code expected |
+| `make flow` | places and routes the search logic with the kit's stock OpenROAD flow (sky130hd) into build/flow, then times the routed layout with OpenSTA at the slow and fast libraries with a 5% derate |
+| `make datasheet` | draws the datasheet plots in doc/ from the tables in doc/datasheet; with `DATASHEET_RUN=build/signoff/haztrip DATASHEET_LABEL="..."` it first writes those tables again from a whole sign-off run (installs gnuplot-nox where it is missing and you are root) |
 | `make hysteresis` | each trip 70 us after a decision above it and 70 us after one below it: 16 codes at typical, codes 0, 8 and 15 at slow and fast |
 | `make pindrivers` | the trips of codes 0, 8 and 15 with inv_1 in place of buf_2 on every code and trim pin, at the three corners |
 | `make crossings` | the trip, decision, schmitt and current benches at the crossings of supply and temperature and with swapped passives |
@@ -93,6 +97,9 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | schmitt | Schmitt detector and level shifter, V_EH ramp 0 V to V_STORE and back, ls_en strobed | trip_rise_v, trip_fall_v, flag_errors, i_veh_max_na |
 | current | the analog top at 1 kHz decisions, headroom 95 mV, with a step guide through every clock edge | i_store_avg_na |
 | system | trim search, then the whole circuit with haztrip_search in d_cosim over six scenarios | code_error, trim_word |
+| model | characterises the comparator (trips of codes 0, 1, 2, 4, 8 and 15, trim step, decision time) and the Schmitt trips at typical, runs the model with those parameters in Icarus and finds its 16 trips, and compares them with the 16 transistor trips of the same run | trip_diff_max_mv and the model's parameters |
+| logic | haztrip_search around the model in Icarus: a self-checking bench of every code, over, a dark cell, force, start while busy, a falling flag and reset at many points, and a reset test with unknown and toggling inputs | failures, unknown_outputs |
+| flow | the stock OpenROAD flow on haztrip_search, then OpenSTA on the routed layout at the slow and fast libraries with a 5% derate | route_violations, slack_slow_ns, slack_fast_ns |
 
 Trips are found by successive approximation of the headroom to 0.2 mV (0.4 mV over the trim words, a tenth of the trim-step limit), each window seeded from the neighbouring trip. Every step of a binary curve switches the units of one carry kind (how many low bits carry), and steps of one kind repeat along the curve, so each later window is centred on the step last seen for its kind and reaches 1.55 mV either side. Four probes then reach 0.2 mV. A window that misses is moved past its end and doubled in width. Every probe is a fresh transient from the operating point with two decisions 1 us apart, the first 100 ns after the operating point, and only the second decision is read, 90 ns after its edge. Every bench deck carries a time-step guide, an open node whose corners fall every 0.5 ns for 12 ns after each rising clock edge, so that the simulator never steps over the regenerating latch, and the decks that hold the latch through a long precharge also guide every 1 ns for 200 ns after each falling edge.
 
