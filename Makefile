@@ -113,6 +113,19 @@ pindrivers:
 	done | bash records/sim.sh $(RECORDS)/pindrivers; status=$$?; \
 	tclsh records/report.tcl pindrivers $(RECORDS)/pindrivers && exit $$status
 
+# Model parameters over supply and temperature at typical, and the trips of a part trimmed once
+DRIFT_VDD := 1.62 1.8 1.98
+DRIFT_TEMP := 0 27 70
+
+.PHONY: drift
+drift: layout
+	for vdd in $(DRIFT_VDD); do \
+		for temp in $(DRIFT_TEMP); do \
+			echo "$${vdd}V-$${temp}C -- records/haztrip_records.toml characterise --corner tt --at vdd=$$vdd --at temp=$$temp"; \
+		done; \
+	done | bash records/sim.sh $(RECORDS)/drift; status=$$?; \
+	tclsh records/report.tcl drift $(RECORDS)/drift && exit $$status
+
 # Shortest benches at the other crossings of supply and temperature, and with swapped passives
 CROSSINGS := ff-1.62V-70C:fast:vdd=1.62:temp=70 ss-1.98V-0C:slow:vdd=1.98:temp=0 \
 	ss-1.62V-70C:slow:vdd=1.62:temp=70 ff-1.98V-0C:fast:vdd=1.98:temp=0 \

@@ -140,8 +140,83 @@ proc crossings {folder} {
     return 1
 }
 
-set usage "usage: tclsh records/report.tcl hysteresis|pindrivers|crossings FOLDER"
-if {[llength $argv] != 2 || [lindex $argv 0] ni {hysteresis pindrivers crossings}} {
+# Drift: a part trimmed once at 1.8 V and 27 C, judged by the model at every grid point
+# Each point's parameters come from its characterise run. The trim word is the
+# one whose model trip of code 8 lies nearest 100 mV at the reference point.
+proc drift {folder} {
+    source [file join [file dirname [file normalize [info script]]] .. benches lib model.tcl]
+    set points {}
+    foreach vdd {1.62 1.8 1.98} {
+        foreach temp {0 27 70} {
+            lappend points ${vdd}V-${temp}C
+        }
+    }
+    set reference 1.8V-27C
+
+    # read every point's parameters
+    set failed {}
+    set parameters [dict create]
+    foreach point $points {
+        if {[catch {model::from_figures [figures $folder characterise $point]} found]} {
+            lappend failed "$point: $found"
+            continue
+        }
+        if {[file exists [file join $folder $point.failed]]} {
+            lappend failed "$point: the run failed"
+            continue
+        }
+        dict set parameters $point $found
+    }
+    if {![dict exists $parameters $reference]} {
+        foreach line $failed {
+            puts "drift: $line"
+        }
+        error "no parameters at the reference point $reference"
+    }
+
+    # trim once at the reference point
+    set word [model::trim_word [dict get $parameters $reference] 100.0 8]
+    puts "drift: trim word $word, code 8 at [format %.2f [model::trip_mv [dict get $parameters $reference] 8 $word]] mV at $reference"
+
+    # parameters of every point
+    puts [format "%-10s %8s %8s %8s %8s %8s %8s %8s %8s %8s %8s" point offset w0 w1 w2 w3 bow trim t_dec rise fall]
+    dict for {point values} $parameters {
+        puts [format "%-10s %8.2f %8.2f %8.2f %8.2f %8.2f %8.2f %8.3f %8.2f %8.4f %8.4f" $point {*}[lmap name $model::names {dict get $values $name}]]
+    }
+
+    # trip error of every code at every point
+    set header [format "%-10s" point]
+    for {set code 0} {$code < 16} {incr code} {
+        append header [format " %6d" $code]
+    }
+    puts "$header  largest"
+    set worst 0.0
+    set worst_at ""
+    set beyond 0
+    dict for {point values} $parameters {
+        set errors [model::trip_errors $values $word]
+        set row [format "%-10s" $point]
+        foreach error $errors {
+            append row [format " %6.1f" $error]
+        }
+        set largest [figures::worst $errors]
+        set mark [expr {abs($largest) > 20.0 ? "  beyond 20 mV" : ""}]
+        puts "$row  [format %6.1f $largest]$mark"
+        incr beyond [expr {$mark ne ""}]
+        if {abs($largest) > abs($worst)} {
+            set worst $largest
+            set worst_at $point
+        }
+    }
+    puts "drift: largest trip error [format %.1f $worst] mV at $worst_at, $beyond of [dict size $parameters] points beyond 20 mV, [llength $failed] of [llength $points] runs failed"
+    foreach line $failed {
+        puts "drift: $line"
+    }
+    return [expr {[llength $failed] == 0}]
+}
+
+set usage "usage: tclsh records/report.tcl hysteresis|pindrivers|crossings|drift FOLDER"
+if {[llength $argv] != 2 || [lindex $argv 0] ni {hysteresis pindrivers crossings drift}} {
     puts stderr $usage
     exit 2
 }

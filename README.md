@@ -80,6 +80,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | `make datasheet` | draws the datasheet plots in doc/ from the tables in doc/datasheet; with `DATASHEET_RUN=build/signoff/haztrip DATASHEET_LABEL="..."` it first writes those tables again from a whole sign-off run (installs gnuplot-nox where it is missing and you are root) |
 | `make hysteresis` | each trip 70 us after a decision above it and 70 us after one below it: 16 codes at typical, codes 0, 8 and 15 at slow and fast |
 | `make pindrivers` | the trips of codes 0, 8 and 15 with inv_1 in place of buf_2 on every code and trim pin, at the three corners |
+| `make drift` | the model's parameters on the extracted comparator at typical over V_STORE 1.62, 1.8 and 1.98 V and 0, 27 and 70 C, and the trip errors of a part trimmed once at 1.8 V and 27 C (doc/model_drift.rst) |
 | `make crossings` | the trip, decision, schmitt and current benches at the crossings of supply and temperature and with swapped passives |
 | `signoff sim signoff/haztrip.toml BENCH --corner tt` | one bench at one corner while you work |
 
@@ -97,7 +98,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | schmitt | Schmitt detector and level shifter, V_EH ramp 0 V to V_STORE and back, ls_en strobed | trip_rise_v, trip_fall_v, flag_errors, i_veh_max_na |
 | current | the analog top at 1 kHz decisions, headroom 95 mV, with a step guide through every clock edge | i_store_avg_na |
 | system | trim search, then the whole circuit with haztrip_search in d_cosim over six scenarios | code_error, trim_word |
-| model | characterises the comparator (trips of codes 0, 1, 2, 4, 8 and 15, trim step, decision time) and the Schmitt trips at typical, runs the model with those parameters in Icarus and finds its 16 trips, and compares them with the 16 transistor trips of the same run | trip_diff_max_mv and the model's parameters |
+| model | comparator and latch: the 16 trips at word 32, code 8 at words 24 and 40, and the decision times as the decision bench takes them; Schmitt detector and level shifter on a V_EH ramp; then the model in Icarus on the parameters taken from codes 0, 1, 2, 4, 8 and 15 of those runs, its 16 trips found through above | trip_diff_max_mv, model_offset_mv, model_weight0_mv … model_weight3_mv, model_bow_mv, model_trim_step_mv, model_decision_ns, model_schmitt_rise_v, model_schmitt_fall_v, model_trip_code0_mv … model_trip_code15_mv, transient_s |
 | logic | haztrip_search around the model in Icarus: a self-checking bench of every code, over, a dark cell, force, start while busy, a falling flag and reset at many points, and a reset test with unknown and toggling inputs | failures, unknown_outputs |
 | flow | the stock OpenROAD flow on haztrip_search, then OpenSTA on the routed layout at the slow and fast libraries with a 5% derate | route_violations, slack_slow_ns, slack_fast_ns |
 
