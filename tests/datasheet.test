@@ -74,7 +74,8 @@ test transfer-none "a log with no transfer lines fails" -body {
 } -returnCodes error -match glob -result "no transfer lines*"
 
 test tables-known "writes the tables and finds the worst sample" -setup {
-    set out [file join [tcltest::temporaryDirectory] datasheet_tables]
+    set scratch [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set out [file join $scratch datasheet_tables_[pid]]
     file delete -force $out
 } -body {
     datasheet::tables $run "test run" $out

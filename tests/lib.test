@@ -116,8 +116,18 @@ test trim-rising "rising curve, nearer word kept" -body {
 } -result 31
 
 test trim-out-of-reach "target beyond the last word ends on the last word" -body {
-    dict get [search::trim_word {falling_decide 0.0 -0.100} {falling_trip 0.0} -0.100 64 1] word
-} -result 63
+    set trim [search::trim_word {falling_decide 0.0 -0.100} {falling_trip 0.0} -0.100 64 1]
+    list [dict get $trim word] [dict get $trim beyond]
+} -result {63 1}
+
+test trim-out-of-reach-low "target beyond the first word ends on word 0" -body {
+    set trim [search::trim_word {falling_decide 0.0 0.300} {falling_trip 0.0} 0.300 64 1]
+    list [dict get $trim word] [dict get $trim beyond]
+} -result {0 1}
+
+test trim-within-reach "a target inside the range is not marked beyond" -body {
+    dict get [search::trim_word {falling_decide 0.0 0.100} {falling_trip 0.0} 0.100 64 1] beyond
+} -result 0
 
 test trim-garbled "a garbled decision fails" -body {
     search::trim_word {apply {{word} {return x}}} {falling_trip 0.0} 0.100 64 1

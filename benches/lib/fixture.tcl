@@ -268,6 +268,9 @@ proc fixture::trim_search {{target 0.100}} {
     code 8
     set result [search::trim_word [list fixture::decide_word $target] [list fixture::trip_at_word $target] $target 64 1]
     puts "trim: words and trips [dict get $result candidates], word [dict get $result word] kept"
+    if {[dict get $result beyond]} {
+        puts "trim: the search ended at word [dict get $result word], the end of the trim range, because the target lies beyond its span"
+    }
     return [dict get $result word]
 }
 

@@ -182,6 +182,8 @@ proc search::trim_word {decide trip_at target words {falling 1}} {
     }
 
     # measure both bracketing words and keep the nearer
+    # With the target beyond either end of the range only the end word is left,
+    # which the result marks as beyond.
     set best ""
     set candidates {}
     foreach word [list $low $high] {
@@ -200,5 +202,6 @@ proc search::trim_word {decide trip_at target words {falling 1}} {
             set best_trip $trip
         }
     }
-    return [dict create word $best trip $best_trip candidates $candidates decisions $probes]
+    set beyond [expr {$low < 0 || $high >= $words}]
+    return [dict create word $best trip $best_trip candidates $candidates decisions $probes beyond $beyond]
 }
