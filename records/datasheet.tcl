@@ -35,7 +35,7 @@ proc datasheet::figures {path} {
 }
 
 # Every command log of a bench under a run folder, as a dict of place and path
-# The place is the folder below spec/BENCH, such as tt, or a corner and a sample.
+# The place is the folder below spec/BENCH, such as tt or tt_sample_3.
 proc datasheet::logs {run bench} {
     set base [file join $run spec $bench]
     if {![file isdirectory $base]} {
@@ -187,7 +187,7 @@ proc datasheet::tables {run label out} {
     foreach corner $corners {
         set samples [dict create]
         dict for {place path} [logs $run trim] {
-            if {$place eq $corner || [string match $corner/* $place]} {
+            if {$place eq $corner || [string match ${corner}_sample_* $place]} {
                 dict set samples $place [series [figures $path] trip_code%d_mv 16]
             }
         }

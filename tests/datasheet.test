@@ -30,7 +30,7 @@ test figures-missing "a missing log fails" -body {
 
 test logs-samples "finds the log of every sample below a corner" -body {
     dict keys [datasheet::logs $run trim]
-} -result {fast/0 fast/1 slow/0 slow/1 tt/0 tt/1}
+} -result {fast_sample_1 fast_sample_2 slow_sample_1 slow_sample_2 tt_sample_1 tt_sample_2}
 
 test logs-missing-bench "a bench with no folder fails" -body {
     datasheet::logs $run untrimmed
@@ -85,7 +85,7 @@ test tables-known "writes the tables and finds the worst sample" -setup {
     set file [open [file join $out trips.dat]]
     set trips [split [string trim [read $file]] \n]
     close $file
-    list [string match "*slow: 2 samples, largest error -10.25 mV at code 15 (slow/1)*" $summary] \
+    list [string match "*slow: 2 samples, largest error -10.25 mV at code 15 (slow_sample_2)*" $summary] \
         [lindex $trips 3] [llength $trips]
 } -cleanup {
     file delete -force $out
