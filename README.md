@@ -81,6 +81,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | `make hysteresis` | each trip 70 us after a decision above it and 70 us after one below it: 16 codes at typical, codes 0, 8 and 15 at slow and fast |
 | `make pindrivers` | the trips of codes 0, 8 and 15 with inv_1 in place of buf_2 on every code and trim pin, at the three corners |
 | `make drift` | the model's parameters on the extracted comparator at typical over V_STORE 1.62, 1.8 and 1.98 V and 0, 27 and 70 C, and the trip errors of a part trimmed once at 1.8 V and 27 C (doc/model_drift.rst) |
+| `make noise` | the comparator's input-referred noise at the code-8 trip at tt and slow, an estimate from .noise and a timed transient (doc/noise.rst) |
 | `make crossings` | the trip, decision, schmitt and current benches at the crossings of supply and temperature and with swapped passives |
 | `signoff sim signoff/haztrip.toml BENCH --corner tt` | one bench at one corner while you work |
 
