@@ -21,8 +21,8 @@ plot data.'/trips.dat' using 1:6:7 with filledcurves lc rgb '#dde8f4' title 'ide
 set output out.'/trim_error.png'
 set title 'Trip error after the trim, every mismatch sample ('.label.')'
 set ylabel 'trip - (20 + 10 code) (mV)'
-set yrange [-22:22]
-set key bottom left
+set yrange [-22:27]
+set key top center horizontal
 stats data.'/trim_error.dat' nooutput
 blocks = STATS_blocks
 plot 20 with lines lc rgb '#aa3333' dt 2 title 'limit', \
@@ -46,14 +46,16 @@ plot 100 with lines lc rgb '#5577aa' dt 2 title 'trim target 100 mV', \
      '' using 1:4 with linespoints pt 9 ps 0.5 lc rgb '#cc3322' title 'fast'
 
 # Schmitt flag and eh_ok against V_EH
+# Points are the ls_en strobes. The flag is in the V_EH domain, so it follows
+# V_EH once high.
 set output out.'/schmitt_transfer.png'
 set title 'Schmitt flag and eh\_ok against V_{EH}, typical ('.label.')'
 set xlabel 'V_{EH} (V)'
 set ylabel 'level (V)'
-set xrange [0:1.0]
+set xrange [0:1.85]
 set yrange [-0.1:2.0]
-set key center right
-plot data.'/schmitt.dat' index 0 using 1:2 with steps lc rgb '#2266cc' title 'flag, V_{EH} rising', \
-     '' index 1 using 1:2 with steps lc rgb '#2266cc' dt 2 title 'flag, V_{EH} falling', \
-     '' index 0 using 1:3 with steps lc rgb '#cc3322' lw 2 title 'eh\_ok, rising', \
-     '' index 1 using 1:3 with steps lc rgb '#cc3322' dt 2 lw 2 title 'eh\_ok, falling'
+set key bottom right
+plot data.'/schmitt.dat' index 0 using 1:2 with linespoints pt 7 ps 0.3 lc rgb '#2266cc' title 'flag, V_{EH} rising', \
+     '' index 1 using 1:2 with linespoints pt 6 ps 0.3 lc rgb '#88aadd' title 'flag, V_{EH} falling', \
+     '' index 0 using 1:3 with linespoints pt 7 ps 0.3 lc rgb '#cc3322' lw 2 title 'eh\_ok, rising', \
+     '' index 1 using 1:3 with linespoints pt 6 ps 0.3 lc rgb '#ee9988' lw 2 title 'eh\_ok, falling'
