@@ -107,27 +107,31 @@ Trips are found by successive approximation of the headroom to 0.2 mV (0.4 mV ov
 
 ## Status
 
-The figures below come from the CI run on a clean clone of commit b406036, which holds the circuits, layout and benches of this release. Run `haztrip` is `signoff run signoff/haztrip.toml` and run `comparator` is `signoff run signoff/comparator.toml`, both as `make test` ran them there. In run `haztrip` the comparator is simulated as extracted from its layout (wiring capacitance, parallel fingers merged by layout/extract.tcl), and the latch, Schmitt detector, level shifter and kit cells as schematics. Run `comparator` simulates Magic's own extraction of the comparator. Mismatch rows use 8 fixed-seed samples, and their figure is the worst sample.
+The figures below come from the CI run on a clean clone of commit 70c1b78, which holds the circuits, layout, model, logic, flow and benches of this release. Run `haztrip` is `signoff run signoff/haztrip.toml` and run `comparator` is `signoff run signoff/comparator.toml`, both as `make test` ran them there, and both ended SIGNOFF PASS. In run `haztrip` the comparator is simulated as extracted from its layout (wiring capacitance, parallel fingers merged by layout/extract.tcl), and the latch, Schmitt detector, level shifter and kit cells as schematics. Run `comparator` simulates Magic's own extraction of the comparator. Mismatch rows use 8 fixed-seed samples, and their figure is the worst sample. Trips are resolved to 0.2 mV, and over the trim words to 0.4 mV.
 
 | Row | Limit | tt | slow | fast | Run | Netlist | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | trip_step_min | 5 mV min | 8.53 | 7.32 | 10.67 | haztrip | extracted | met |
 | trip_step_max | 15 mV max | 11.31 | 9.67 | 13.41 | haztrip | extracted | met |
-| trip_error_trimmed | 20 mV max | 3.6 | 13.2 | 15.5 | haztrip | extracted | met |
-| trip_error_untrimmed (stretch) | 30 mV max | 22.0 | | | haztrip | extracted | met, gates nothing |
+| trip_error_trimmed | 20 mV max | 3.56 | 13.20 | 15.51 | haztrip | extracted | met |
+| trip_error_untrimmed (stretch) | 30 mV max | 22.04 | | | haztrip | extracted | met, gates nothing |
 | trim_span_down | 40 mV min | 63.5 | 50.7 | 79.5 | haztrip | extracted | met |
 | trim_span_up | 40 mV min | 71.7 | 56.3 | 94.0 | haztrip | extracted | met |
-| trim_step | 5 mV max | 2.8 | 2.2 | 3.5 | haztrip | extracted | met |
+| trim_step | 5 mV max | 2.83 | 2.15 | 3.45 | haztrip | extracted | met |
 | schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip | schematic | met |
 | schmitt_flag | 0 points | 0 | 0 | 0 | haztrip | schematic | met |
 | decision_time | 1000 ns max, slow | | 3.17 | | haztrip | extracted | met |
 | decision_time | 1000 ns max, slow | | 3.21 | | comparator | extracted (Magic's netlist) | met |
 | supply_current | 60 nA max, tt | 27.6 | | | haztrip | comparator extracted | met |
+| model_agreement | 4 mV max, tt | 1.73 | | | haztrip | model against the extracted comparator | met |
 | function_typical | 0 codes, tt | 0 | | | haztrip | comparator extracted | met |
 | function | 2 codes max | 0 | 1 | 1 | haztrip | comparator extracted | met |
-| model_agreement, logic_bench, logic_reset, flow rows | | | | | | | not built |
+| logic_bench | 0 checks | 0 | | | haztrip | RTL around the model, Icarus | met |
+| logic_reset | 0 outputs | 0 | | | haztrip | RTL, Icarus | met |
+| flow_routing | 0 violations | 0 | | | haztrip | routed search, sky130hd | met |
+| flow_slack_slow, flow_slack_fast | 0 ns min | | 0.890 | 0.273 | haztrip | routed search, OpenSTA with parasitics | met |
 
-Run `comparator` also found zero DRC errors in the KLayout and Magic decks, an LVS match, an area of 11,465 um2 and 2765 fF of wiring capacitance, and its planted layout fault was caught by lvs. The faults check of run `haztrip` caught the thin Schmitt detector (schmitt_trip_rise) and the bit-3 units drawn at partner width (trip_step_max).
+Run `comparator` also found zero DRC errors, an LVS match, an area of 11,465 um2 and 2765 fF of wiring capacitance, and its planted layout fault was caught by lvs. The faults check of run `haztrip` caught all four of its planted faults: the thin Schmitt detector (schmitt_trip_rise), the bit-3 units drawn at partner width and a bit-2 partner drawn with the base device (both trip_step_max, at every corner), and a search that stores the code below the one that tripped (logic_bench, 32 failed checks). The flow slacks are hold slacks at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries, and the worst setup slack is 37.4 ns against the 100 ns clock.
 
 Trip points at trim word 32 (mV, run `haztrip`, trip bench, comparator extracted):
 
@@ -137,8 +141,34 @@ Trip points at trim word 32 (mV, run `haztrip`, trip bench, comparator extracted
 | slow | 34.1 | 43.8 | 52.3 | 61.7 | 70.1 | 78.3 | 86.6 | 95.7 | 103.0 | 112.3 | 120.0 | 128.9 | 136.6 | 145.1 | 152.9 | 161.5 |
 | fast | 35.9 | 49.0 | 59.7 | 72.6 | 83.3 | 96.2 | 106.8 | 120.2 | 131.2 | 143.8 | 155.2 | 167.6 | 178.8 | 192.1 | 204.0 | 217.2 |
 
-The mean step is 10.0 mV at typical, 8.5 mV at slow and 12.1 mV at fast, and the bow (largest distance from the line through codes 0 and 15) is 1.69, 2.09 and 2.14 mV (bow_mv of the trip bench). Odd steps run 1 to 2 mV larger than even ones. The trim search moves code 8 onto 100 mV, at word 39 at typical, 34 at slow and 44 at fast in the system bench, and at words 37 to 42, 32 to 37 and 42 to 46 over the mismatch samples of the trim bench. Over those samples the trimmed steps lie between 6.82 and 13.70 mV, so the 7 to 13 mV aimed for is missed by 0.18 mV at slow and 0.7 mV at fast, while the 5 and 15 mV limits are met. The mean step still moves by -15.4% at slow and +20.5% at fast against typical (from the trips above), which is the largest part of the trimmed error at slow and fast.
+The mean step is 10.04 mV at typical, 8.49 mV at slow and 12.09 mV at fast (-15.4% and +20.5%), and the bow (largest distance from the line through codes 0 and 15) is 1.69, 2.09 and 2.14 mV (bow_mv of the trip bench). The trim search moves code 8 onto 100 mV, at word 39 at typical, 34 at slow and 44 at fast in the system bench, and at words 37 to 42, 32 to 37 and 42 to 46 over the mismatch samples of the trim bench. The model's parameters and its agreement at each code are in the datasheet.
 
-One comparator transient of two 1 us clock periods took 4.0 to 4.7 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), and a trip needs four probes once its window is seeded. The whole CI run took 2615 s of wall time on 8 cores, of which 2254 s were the specification rows of run `haztrip` and 334 s its planted faults, with run `comparator` (about 880 s) alongside. The CI run of commit 81ddc76, whose extraction was written in Magic's own order, took 2010 s, with 3.1 to 3.3 s a transient. The fixed order that makes repeated runs agree costs that time, and CI stays over the 30 minutes aimed for.
+Records outside CI, each with the run that made it: the drift of a part trimmed once, from the model (doc/model_drift.rst, up to 23.9 mV at 1.98 V and 70 C at typical process), the input-referred noise, an estimate from .noise (doc/noise.rst, about 123 uV at typical), and the crossings (doc/crossings.rst).
 
-Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review of the plan.
+### CI time
+
+| Run | Cores | Wall time | CPU time (user) |
+| --- | --- | --- | --- |
+| CI of commit 70c1b78, clean clone, empty HOME | 8 | 1884 s (31.4 min) | 10,638 s (177 min) |
+
+Of the 1884 s, the specification rows of run `haztrip` took 1509 s and its four planted faults 360 s, with run `comparator` (about 510 s) alongside. One comparator transient of two 1 us clock periods took 2.1 to 2.4 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), against 4.0 to 4.7 s in the CI run of commit b406036 on another machine of the same kind. The run has not been made pinned to two cores. At 177 CPU minutes it would take at least about 90 minutes there, which is why ci_time stays in signoff/pending.
+
+The time of each bench's runs in that CI run, from the times of their run folders' files, is below. Each run is one ngspice or Icarus process, and the flow runs on up to two threads. The runs shared the 8 cores with each other, and at times more runs than cores were active, so the sum, about 12,900 s, lies above the 10,638 s of CPU that the whole run used.
+
+| Bench | Runs | Time of its runs, s |
+| --- | --- | --- |
+| trim | 24 (8 samples at three corners) | 5994, longest 306 |
+| untrimmed | 8 (samples at tt) | 1513 |
+| trimrange | 3 | 1440, longest 501 |
+| system | 3 | 1149, longest 400 |
+| trip | 3 | 520 |
+| decision | 1 (slow) | 238 |
+| model | 1 (tt) | 361 |
+| flow | 1 | 101 |
+| current | 1 (tt) | 52 |
+| schmitt | 3 | 27 |
+| logic | 1 | under 1 |
+| faults of run `haztrip` | trip at three corners for each comparator fault, schmitt at three corners, logic once | 491, 527, about 27, under 1 |
+| decision in run `comparator` | 1 (slow) and its layout fault | about 460 and 39 |
+
+Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review.
