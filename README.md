@@ -92,11 +92,11 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | Bench | What it runs | Figures |
 | --- | --- | --- |
 | trip | comparator and latch, trim word 32, the 16 trips | step_min_mv, step_max_mv, bow_mv, trip_code0_mv … trip_code15_mv, transient_s |
-| trimrange | the code-8 trip at all 64 trim words | span_down_mv, span_up_mv, step_max_mv |
-| trim | trim word searched at code 8 (nearer of the two bracketing words, target 100 mV), then the 16 trips, 8 mismatch samples | error_max_mv, trim_word, step_min_mv, step_max_mv |
+| trimrange | the code-8 trip at all 64 trim words | span_down_mv, span_up_mv, step_max_mv, trip_word0_mv … trip_word63_mv |
+| trim | trim word searched at code 8 (nearer of the two bracketing words, target 100 mV), then the 16 trips, 8 mismatch samples | error_max_mv, trim_word, step_min_mv, step_max_mv, trip_code0_mv … trip_code15_mv |
 | untrimmed | the 16 trips at word 32, 8 mismatch samples at typical | error_max_mv |
 | decision | code 8 at trim word 32, decisions 5 mV either side of the comparator's own trip, each after one 50 mV on the other side; fails if the hysteresis exceeds 5 mV | t_decide_ns |
-| schmitt | Schmitt detector and level shifter, V_EH ramp 0 V to V_STORE and back, ls_en strobed | trip_rise_v, trip_fall_v, flag_errors, i_veh_max_na |
+| schmitt | Schmitt detector and level shifter, V_EH ramp 0 V to V_STORE and back, ls_en strobed, with the flag and eh_ok logged at every strobe | trip_rise_v, trip_fall_v, flag_errors, i_veh_max_na |
 | current | the analog top at 1 kHz decisions, headroom 95 mV, with a step guide through every clock edge | i_store_avg_na |
 | system | trim search, then the whole circuit with haztrip_search in d_cosim over six scenarios | code_error, trim_word |
 | model | comparator and latch: the 16 trips at word 32, code 8 at words 24 and 40, and the decision times as the decision bench takes them; Schmitt detector and level shifter on a V_EH ramp; then the model in Icarus on the parameters taken from codes 0, 1, 2, 4, 8 and 15 of those runs, its 16 trips found through above | trip_diff_max_mv, model_offset_mv, model_weight0_mv … model_weight3_mv, model_bow_mv, model_trim_step_mv, model_decision_ns, model_schmitt_rise_v, model_schmitt_fall_v, model_trip_code0_mv … model_trip_code15_mv, transient_s |
