@@ -215,8 +215,98 @@ proc drift {folder} {
     return [expr {[llength $failed] == 0}]
 }
 
-set usage "usage: tclsh records/report.tcl hysteresis|pindrivers|crossings|drift FOLDER"
-if {[llength $argv] != 2 || [lindex $argv 0] ni {hysteresis pindrivers crossings drift}} {
+# Decision rate: the trip 1 ms against 1 us after an above decision
+# A corner whose run failed or printed no whole set of figures is listed as
+# failed, and fails the report. Codes over the budget are only counted.
+proc decisionrate {folder} {
+    set budget 1.0
+    set rows 0
+    set over 0
+    set failed {}
+    puts [format "%-6s %4s %12s %12s %12s" corner code "1 us (mV)" "1 ms (mV)" "shift (mV)"]
+    foreach corner {tt slow fast} {
+        set values [figures $folder decisionrate $corner]
+        if {[file exists [file join $folder $corner.failed]] || [dict size $values] == 0} {
+            lappend failed "$corner: [rate_failure $folder $corner]"
+            continue
+        }
+        if {[catch {rate_rows $values {0 8 15}} found]} {
+            lappend failed "$corner: $found"
+            continue
+        }
+        foreach row $found {
+            lassign $row code short long shift
+            set mark [expr {abs($shift) > $budget ? "  over 1 mV" : ""}]
+            puts [format "%-6s %4d %12.3f %12.3f %12.3f%s" $corner $code $short $long $shift $mark]
+            incr rows
+            incr over [expr {$mark ne ""}]
+        }
+    }
+    foreach line $failed {
+        puts "decisionrate: $line"
+    }
+    puts "decisionrate: $rows codes, $over over the 1 mV budget, [llength $failed] of 3 runs failed"
+    return [expr {[llength $failed] == 0}]
+}
+
+# Rows {code 1us 1ms shift} of one run, each figure checked against the others
+# The figures are printed to 1 uV, so a shift may differ from its two trips by 1.5 uV.
+proc rate_rows {values codes} {
+    set rows {}
+    set shifts {}
+    foreach code $codes {
+        set row [list $code]
+        foreach name [list trip_1us_code${code}_mv trip_1ms_code${code}_mv rate_shift_code${code}_mv] {
+            if {![dict exists $values $name]} {
+                error "no $name"
+            }
+            set value [dict get $values $name]
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "$name is not a number: '$value'"
+            }
+            lappend row $value
+        }
+        lassign $row -> short long shift
+        if {abs($long - $short - $shift) > 0.0015} {
+            error "rate_shift_code${code}_mv $shift is not [format %.3f [expr {$long - $short}]] mV, the 1 ms trip less the 1 us one"
+        }
+        lappend rows $row
+        lappend shifts $shift
+    }
+    if {![dict exists $values rate_shift_max_mv]} {
+        error "no rate_shift_max_mv"
+    }
+    set largest [dict get $values rate_shift_max_mv]
+    if {![string is double -strict $largest]} {
+        error "rate_shift_max_mv is not a number: '$largest'"
+    }
+    set magnitude [tcl::mathfunc::max {*}[lmap shift $shifts {expr {abs($shift)}}]]
+    set listed [lmap shift $shifts {expr {abs($shift - $largest) <= 0.0005}}]
+    if {abs(abs($largest) - $magnitude) > 0.0005 || 1 ni $listed} {
+        error "rate_shift_max_mv $largest is not the shift of largest magnitude in '$shifts'"
+    }
+    return $rows
+}
+
+# Reason a run gave no figures: the bench's failure line, or the job's state
+proc rate_failure {folder run} {
+    foreach entry [logs $folder decisionrate] {
+        lassign $entry corner name line
+        if {$name eq $run && [string match "bench failed:*" $line]} {
+            return $line
+        }
+    }
+    if {![file exists [file join $folder $run.log]]} {
+        return "no run"
+    }
+    if {[file exists [file join $folder $run.failed]]} {
+        return "the run failed, see [file join $folder $run.log]"
+    }
+    return "no figures"
+}
+
+set usage "usage: tclsh records/report.tcl hysteresis|pindrivers|crossings|drift|decisionrate FOLDER"
+if {[llength $argv] != 2 || [lindex $argv 0] ni {hysteresis pindrivers crossings drift decisionrate}} {
     puts stderr $usage
     exit 2
 }

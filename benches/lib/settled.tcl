@@ -5,7 +5,29 @@ source [file join [file dirname [info script]] fixture.tcl]
 namespace eval settled {
     variable far 0.050
     variable rises {0.5e-6 1.5e-6 71.5e-6}
+    variable stop 72u
+    variable step 0.5u
     variable move 2.2e-6
+    variable mover settled::levels
+}
+
+# Set the time from the second decision to the probed one, and the longest step
+# Times are rounded to six digits, so that a gap of 70 us gives exactly the
+# clock and stop time of the fixed probe.
+proc settled::gap {seconds {longest 0.5e-6}} {
+    variable rises
+    variable stop
+    variable step
+    foreach value [list $seconds $longest] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "bad gap or step '$value'"
+        }
+    }
+    set third [format %.6g [expr {1.5e-6 + $seconds}]]
+    set rises [list 0.5e-6 1.5e-6 $third]
+    set stop [format %.6g [expr {$third + 0.5e-6}]]
+    set step [format %.6g $longest]
+    return $rises
 }
 
 # Clock corners and step guide of three 0.5 us pulses
@@ -33,14 +55,18 @@ proc settled::waves {vdd rises} {
 # Start ngspice on a deck whose V_EH steps between the second and third decisions
 # The first two decisions sit at the far level, and the first one after the
 # operating point is discarded. V_EH then moves to the probed level and the
-# clock stops for 70 us while the 10 kohm and 1 nF pin settles.
-proc settled::start {name} {
+# clock stops for the gap (70 us unless set) while the 10 kohm and 1 nF pin
+# settles. A given V_EH wave replaces the pulse, for a mover of its own.
+proc settled::start {name {wave ""}} {
     variable rises
     variable move
     set vdd [fixture::setting SIGNOFF_VDD]
     lassign [waves $vdd $rises] clock guide
     set level [expr {$vdd - 0.1}]
-    fixture::start 1e-6 $name "pulse($level $level $move 100n 100n 1 2)" $clock $guide
+    if {$wave eq ""} {
+        set wave "pulse($level $level $move 100n 100n 1 2)"
+    }
+    fixture::start 1e-6 $name $wave $clock $guide
 }
 
 # Set V_EH to a first level, then to a second one after the second decision
@@ -78,23 +104,27 @@ proc settled::read {edge headroom} {
 # Quick probe: two decisions 1 us apart at one headroom, the second read
 proc settled::quick {headroom} {
     variable rises
+    variable mover
     set level [expr {$fixture::vdd - $headroom}]
-    levels $level $level
+    {*}$mover $level $level
     ngspice::command "tran 5n 2u"
     return [read [lindex $rises 1] $headroom]
 }
 
-# Probe 70 us after a decision 50 mV to one side, 1 for above and 0 for below
+# Probe a gap after a decision 50 mV to one side, 1 for above and 0 for below
 proc settled::after {side headroom} {
     variable far
     variable rises
+    variable stop
+    variable step
+    variable mover
     set vdd $fixture::vdd
     set previous [expr {$side ? $headroom + $far : $headroom - $far}]
-    levels [expr {$vdd - $previous}] [expr {$vdd - $headroom}]
+    {*}$mover [expr {$vdd - $previous}] [expr {$vdd - $headroom}]
 
-    # Let the step grow to 0.5 us while the clock is stopped. The guide bounds it
-    # at every edge, and the settling pin is read at the edge.
-    ngspice::command "tran 5n 72u 0 0.5u"
+    # Let the step grow (to 0.5 us unless set) while the clock is stopped. The
+    # guide bounds it at every edge, and the settling pin is read at the edge.
+    ngspice::command "tran 5n $stop 0 $step"
 
     # check the decision that this one follows
     set edge [lindex $rises 2]
