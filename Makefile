@@ -135,6 +135,14 @@ noise: layout
 		| bash records/sim.sh $(RECORDS)/noise; status=$$?; \
 	cat $(RECORDS)/noise/tt.log $(RECORDS)/noise/slow.log; exit $$status
 
+# Trips 1 us and 1 ms after an above decision, codes 0, 8 and 15 at the three corners
+.PHONY: decision-rate
+decision-rate: layout
+	for corner in tt slow fast; do \
+		echo "$$corner -- records/haztrip_records.toml decisionrate --corner $$corner"; \
+	done | bash records/sim.sh $(RECORDS)/decision-rate; status=$$?; \
+	tclsh records/report.tcl decisionrate $(RECORDS)/decision-rate && exit $$status
+
 # Shortest benches at the other crossings of supply and temperature, and with swapped passives
 CROSSINGS := ff-1.62V-70C:fast:vdd=1.62:temp=70 ss-1.98V-0C:slow:vdd=1.98:temp=0 \
 	ss-1.62V-70C:slow:vdd=1.62:temp=70 ff-1.98V-0C:fast:vdd=1.98:temp=0 \

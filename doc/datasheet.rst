@@ -428,7 +428,7 @@ One trim over supply and temperature
    A part trimmed once at 1.8 V and 27 C, with its word then held, has trip errors of up to 23.9 mV at code 15 at 1.98 V and 70 C, and up to 15.5 mV at 1.62 V and 0 C, at typical process (drift record, model characterised on the extracted comparator). If you trim once at test, the 20 mV limit holds only over part of the supply and temperature range today.
 
 Trip that depends on the time since the last decision
-   The trips are measured with decisions 1 us apart. After a longer pause the common source and the sources of off units drift through the precharge, and a trip found 70 us after a decision lies up to 2.73 mV (tt) and 5.44 mV (fast, code 15) higher (hysteresis record, schematic). At 1 kHz decisions the shift is larger at the high codes.
+   The trips are measured with decisions 1 us apart. After a longer pause the common source and the sources of off units drift through the precharge. At 1 kHz, a trip found 1 ms after an above decision lies 0.58, 1.72 and 6.75 mV above the trip 1 us after one at codes 0, 8 and 15 at typical, 0.54, 1.17 and 1.95 mV at slow and 0.54, 2.96 and 6.35 mV at fast (decision-rate record, comparator extracted). Add this shift to the trip error when the monitor decides at 1 kHz.
 
 Leakage when hot
    At ff, 1.98 V and 70 C the monitor draws about 1 uA from V_STORE (crossings record, schematic).
@@ -455,6 +455,8 @@ Runs
      - ``make drift`` commands on the working tree of commit 92bbb4e with the model and its benches (doc/model_drift.rst), model characterised on the extracted comparator at typical process
    * - noise record
      - ``make noise`` commands on the working tree of commit d7a82f4 with the noise bench (doc/noise.rst), comparator extracted
+   * - decision-rate record
+     - ``make decision-rate`` commands on the working tree of commit 19183f1 with the decision-rate bench (doc/decision_rate.rst), comparator extracted
    * - hysteresis record, crossings record, pin-driver record
      - ``make hysteresis``, ``make crossings`` and ``make pindrivers`` on the schematics of the earlier release, as the design notes and the crossings record say
 

@@ -233,6 +233,12 @@ Model, logic and flow
 A narrow code unit barely moved its bit
    The first planted fault meant to move a figure of the model drew the four sense-side units of code bit 2 with the 0.84 um trim device instead of the 1 um unit. The extracted trip curve at typical hardly moved: bit 2 weighed 39.8 mV against 41.1 mV, and trip_step_min was still 8.1 mV (trip at tt, faulted copy, extracted). A bit's weight is S times ln((W_sense + w)/W_sense) + ln(W_ref/(W_ref - 3w)), and with about 217 um on the sense side and about 200 um on the reference side at code 0 the partners that leave the reference side give about three quarters of it. The fault now draws one bit-2 partner with the 8.91 um base device, which puts 25.1 mV into the step from code 3 to code 4 and makes code 8 fall below code 7 (-6.8 mV) at typical (same bench and copy), so trip_step_max catches it. The same arithmetic tells you that the partners, not the sense units, set the code steps, so their matching matters most.
 
+Model decisions unknown at every edge
+   Icarus 13 returned 1 from $isunknown of a concatenation of known bits, such as {code, trim} inside the model, so the first model took every decision as unknown. The model now tests (^{code, trim}) === 1'bx. Icarus also refuses unpacked array parameters ("sorry: unpacked array parameters are not supported yet"), so the two trim words of the model testbench are separate parameters.
+
+Schmitt flag of the model blind to V_EH at time zero
+   The model's flag changed only on a change of veh, so a V_EH given only at its declaration was never seen and eh_ok stayed low for a lit cell (a two-line testbench with veh = 1.7 and ls_en high). The flag is now also evaluated once after time zero.
+
 Icarus takes no output arguments in functions
    Icarus 13 stops on a function with an output argument ("Function arguments must be input ports"). The logic bench works out the expected code in a task.
 
@@ -246,6 +252,15 @@ Records outside CI
 ------------------
 
 These entries come from benches that CI does not run. ``make hysteresis`` and ``make pindrivers`` run them through records/haztrip_records.toml, and a run named haztrip_records.BENCH is ``signoff sim records/haztrip_records.toml BENCH --schematic`` at the corner named, as those targets make it. Every figure here comes from the schematics with the comparator's 8/0.3 um latch NMOS and 16/0.3 um latch PMOS and without its estimated wire loads, before the base units were widened to 8.91 um for the drawn comparator.
+
+A 1 us probe cannot step V_EH through the pin
+   The 10 kohm and 1 nF at veh have a 10 us time constant, so a plain step of the source 1 us before an edge leaves the pin about 45 mV short. The decision-rate bench moves the source while the clock is still high and the latch has decided, and drives it past the new level for 0.4 us by the amount that lands the pin on that level. Both of its gaps use the same move, and the headroom is read at the pins at the edge as in every bench.
+
+Integer division in the noise arithmetic
+   Tcl's expr divides integers as integers, so with integer test inputs the weights of the box integrator and the nearest-frequency pick of the noise bench came out wrong. The tests caught it, and every such division now starts from double().
+
+Unnamed drains in the extraction
+   Magic names the comparator's drain nets by their position (a_n12505_6446# and a_n11800_8826#), so the noise bench cannot find ds and dr by name. It finds them from the wiring of the latch NMOS, whose gate sits on one output and whose other terminal is the drain of its side.
 
 Hysteresis
    The hysteresis bench finds each trip at trim word 32 twice, 70 us after a decision 50 mV above it and 70 us after one 50 mV below it, each to 0.05 mV. The hysteresis is the trip after a below decision minus the trip after an above one, so a comparator that favours its last answer gives a positive figure. The aim is under 0.5 mV, and every code meets it. All 16 codes at typical lie within -0.035 and +0.028 mV, and the largest figure is 0.299 mV at code 8 at fast (haztrip_records.hysteresis). The same bench read 6.997 mV at code 8 on a copy of the schematic with 7 mV of hysteresis added at the comparator input. On the 2/0.3 um latch pair it read 0.613 mV at code 0 at fast.
@@ -307,3 +322,5 @@ Trip that rises with the time since the last decision
    2 ns before the decision edge at code 15 at fast, the common source sits at 1.523 V 1 us after a decision and at 1.672 V 70 us after one, the source of an on sense unit at 1.517 V and 1.665 V, and the source of an off bit-3 partner at 1.578 V and 1.726 V (one quick and one settled probe at 205 mV, a scratch bench on the hysteresis fixture, schematic). With the tail off, these nodes float through the precharge and charge up through the input units, ever more slowly, so their level at the next edge depends on the time since the last decision. The sources of off units give their charge back to the drains during the decision, and the difference grows with the number of partners that are off.
 
    One change was tried on a copy of the schematic: every switch moved from the source to the drain of its unit, so that the source of every unit stays on the common source and an off unit's floating node gives its charge to the common source, not to a drain. At fast the trip 70 us after a decision then lay 0.56, 1.03 and 0.56 mV above the quick trip at codes 0, 8 and 15, against -0.33, 2.30 and 5.44 mV (hysteresis bench at fast, codes 0, 8 and 15, schematic). The same copy had steps of 5.9 to 7.2 mV and a bow of 2.5 mV at typical, with code 8 at 75.6 mV at word 32 (trip bench at tt), because the switches no longer degenerate the units. The bases must be sized again for that circuit, and the layout wired again, so the change is not in this release.
+
+   Measured 1 ms after an above decision against 1 us after one (decision-rate record, comparator extracted, trim word 32), the trip rises by 0.58, 1.72 and 6.75 mV at codes 0, 8 and 15 at typical, 0.54, 1.17 and 1.95 mV at slow and 0.54, 2.96 and 6.35 mV at fast, against the plan's 1 mV, so six of the nine codes miss it. The cause is the one above, and it is not fixed in this release. Precharging those nodes, or moving the switches to the drains as tried on the copy, would need the step budget checked again.

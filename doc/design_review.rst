@@ -160,7 +160,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 29
      - The trip depends on the decision rate. The benches probe 1 us after a decision, and the monitor decides at about 1 kHz, so the common source and the sources of off units drift for a whole millisecond of precharge.
      - high
-     - Not fixed. DECISIONRATE
+     - Not fixed. Re-measured on the extracted comparator at trim word 32, the trip 1 ms after an above decision lies 0.58, 1.72 and 6.75 mV above the trip 1 us after one at codes 0, 8 and 15 at typical, 0.54, 1.17 and 1.95 mV at slow and 0.54, 2.96 and 6.35 mV at fast, so six of the nine codes miss the plan's 1 mV. The fix needs internal nodes that start every decision from the same precharged state, which changes the topology, and decision_history stays in signoff/pending.
      - decision-rate record (``make decision-rate``, doc/decision_rate.rst); decision_history in signoff/pending
    * - 30
      - CI out of reach of a two-core machine. Adding the model, logic and flow benches and a fault raises the CPU time of CI.

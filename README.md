@@ -82,6 +82,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | `make pindrivers` | the trips of codes 0, 8 and 15 with inv_1 in place of buf_2 on every code and trim pin, at the three corners |
 | `make drift` | the model's parameters on the extracted comparator at typical over V_STORE 1.62, 1.8 and 1.98 V and 0, 27 and 70 C, and the trip errors of a part trimmed once at 1.8 V and 27 C (doc/model_drift.rst) |
 | `make noise` | the comparator's input-referred noise at the code-8 trip at tt and slow, an estimate from .noise and a timed transient (doc/noise.rst) |
+| `make decision-rate` | the trips of codes 0, 8 and 15 1 us and 1 ms after an above decision, at the three corners, and the codes whose trips differ by more than 1 mV (doc/decision_rate.rst) |
 | `make crossings` | the trip, decision, schmitt and current benches at the crossings of supply and temperature and with swapped passives |
 | `signoff sim signoff/haztrip.toml BENCH --corner tt` | one bench at one corner while you work |
 
@@ -143,7 +144,7 @@ Trip points at trim word 32 (mV, run `haztrip`, trip bench, comparator extracted
 
 The mean step is 10.04 mV at typical, 8.49 mV at slow and 12.09 mV at fast (-15.4% and +20.5%), and the bow (largest distance from the line through codes 0 and 15) is 1.69, 2.09 and 2.14 mV (bow_mv of the trip bench). The trim search moves code 8 onto 100 mV, at word 39 at typical, 34 at slow and 44 at fast in the system bench, and at words 37 to 42, 32 to 37 and 42 to 46 over the mismatch samples of the trim bench. The model's parameters and its agreement at each code are in the datasheet.
 
-Records outside CI, each with the run that made it: the drift of a part trimmed once, from the model (doc/model_drift.rst, up to 23.9 mV at 1.98 V and 70 C at typical process), the input-referred noise, an estimate from .noise (doc/noise.rst, about 123 uV at typical), and the crossings (doc/crossings.rst).
+Records outside CI, each with the run that made it: the drift of a part trimmed once, from the model (doc/model_drift.rst, up to 23.9 mV at 1.98 V and 70 C at typical process), the trip 1 ms against 1 us after a decision (doc/decision_rate.rst, up to 6.75 mV higher at code 15, extracted), the input-referred noise, an estimate from .noise (doc/noise.rst, about 123 uV at typical), and the crossings (doc/crossings.rst).
 
 ### CI time
 
