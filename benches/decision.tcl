@@ -9,11 +9,7 @@ source [file join [file dirname [info script]] lib decision.tcl]
 fixture::main {
     # find the comparator's own trip at code 8
     puts "decision: code 8 at trim word 32, own trip first"
-    fixture::start 1e-6 trip
-    fixture::code 8
-    fixture::trim 32
-    set trip [dict get [search::trip fixture::decide 0.040 0.160] trip]
-    ngspice::stop
+    set trip [fixture::own_trip 8 32]
     puts "decision: trip at [format %.2f [expr {$trip * 1e3}]] mV"
 
     # Check the hysteresis against 5 mV. Find the trip after an above decision, and

@@ -16,22 +16,6 @@ namespace eval rate {
     variable limit 0
 }
 
-# Codes to measure, 0, 8 and 15 unless DECISIONRATE_CODES lists others
-proc rate::codes {{text ""}} {
-    if {[string trim $text] eq ""} {
-        return {0 8 15}
-    }
-    set codes [string map {, " "} $text]
-    set previous -1
-    foreach code $codes {
-        if {![string is integer -strict $code] || $code < 0 || $code > 15 || $code <= $previous} {
-            error "DECISIONRATE_CODES must be rising codes from 0 to 15: '$text'"
-        }
-        set previous $code
-    }
-    return $codes
-}
-
 # Source level held from move_start to move_end that lands the pin on the second level
 # The pin is 10 kohm and 1 nF, so a plain step would leave it about 45 mV short
 # at an edge 1 us after the last one. The source overshoots for 0.4 us by what
@@ -123,7 +107,7 @@ if {[file normalize [info script]] ne [file normalize $::argv0]} {
 }
 
 fixture::main {
-    set codes [rate::codes [expr {[info exists ::env(DECISIONRATE_CODES)] ? $::env(DECISIONRATE_CODES) : ""}]]
+    set codes [settled::codes DECISIONRATE_CODES {0 8 15}]
     puts "decisionrate: codes $codes at trim word 32, each trip 1 us and 1 ms after a decision 50 mV above it"
 
     # Seed each code from quick probes, then find the trip 1 us after an above decision

@@ -5,22 +5,6 @@ source [file join [file dirname [info script]] lib search.tcl]
 source [file join [file dirname [info script]] lib figures.tcl]
 source [file join [file dirname [info script]] lib settled.tcl]
 
-# Codes to measure, all 16 unless HYSTERESIS_CODES lists some (0,8,15)
-proc codes {} {
-    set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-    if {[info exists ::env(HYSTERESIS_CODES)] && [string trim $::env(HYSTERESIS_CODES)] ne ""} {
-        set codes [string map {, " "} $::env(HYSTERESIS_CODES)]
-    }
-    set previous -1
-    foreach code $codes {
-        if {![string is integer -strict $code] || $code < 0 || $code > 15 || $code <= $previous} {
-            error "HYSTERESIS_CODES must be rising codes from 0 to 15: '$codes'"
-        }
-        set previous $code
-    }
-    return $codes
-}
-
 # Window for a code's quick trip, seeded from the last code measured
 # It takes the trip bench's 4 to 16 mV a step times the codes between, or a wide
 # window for the first code.
@@ -33,7 +17,7 @@ proc window {code previous_code previous_trip} {
 }
 
 fixture::main {
-    set codes [codes]
+    set codes [settled::codes HYSTERESIS_CODES {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
     puts "hysteresis: codes $codes at trim word 32, each decision 70 us after one 50 mV to either side"
     settled::start hysteresis
     fixture::trim 32

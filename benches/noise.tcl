@@ -572,11 +572,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
         # find the comparator's trip at code 8 and trim word 32
         puts "noise: code 8 at trim word 32, trip first"
-        fixture::start 1e-6 trip
-        fixture::code 8
-        fixture::trim 32
-        set trip [dict get [search::trip fixture::decide 0.040 0.160] trip]
-        ngspice::stop
+        set trip [fixture::own_trip 8 32]
         puts "noise: trip at [format %.2f [expr {$trip * 1e3}]] mV"
 
         # bring the drains out on a copy of the netlist

@@ -15,20 +15,31 @@ proc report {case} {
 }
 
 # codes
+proc codes_from {text} {
+    set ::env(DECISIONRATE_CODES) $text
+    set codes [settled::codes DECISIONRATE_CODES {0 8 15}]
+    unset ::env(DECISIONRATE_CODES)
+    return $codes
+}
+
 test codes-default "codes 0, 8 and 15 when none are listed" -body {
-    rate::codes ""
+    codes_from ""
 } -result {0 8 15}
 
 test codes-listed "a listed set of rising codes" -body {
-    rate::codes 3,9
+    codes_from 3,9
 } -result {3 9}
 
 test codes-falling "codes out of order fail" -body {
-    rate::codes 8,0
+    codes_from 8,0
+} -cleanup {
+    unset -nocomplain ::env(DECISIONRATE_CODES)
 } -returnCodes error -match glob -result "DECISIONRATE_CODES must be rising*"
 
 test codes-garbled "a code that is no number fails" -body {
-    rate::codes 0,x
+    codes_from 0,x
+} -cleanup {
+    unset -nocomplain ::env(DECISIONRATE_CODES)
 } -returnCodes error -match glob -result "DECISIONRATE_CODES must be rising*"
 
 # seeded windows

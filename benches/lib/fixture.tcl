@@ -262,6 +262,17 @@ proc fixture::trip_curve {word} {
     return [dict get $result trips]
 }
 
+# The comparator's own trip at one code and word, from a fixture of its own
+# The window holds the code-8 trip at word 32 at every corner. search.tcl must be loaded.
+proc fixture::own_trip {code word} {
+    start 1e-6 trip
+    fixture::code $code
+    trim $word
+    set trip [dict get [search::trip fixture::decide 0.040 0.160] trip]
+    ngspice::stop
+    return $trip
+}
+
 # Search the trim word at code 8 and keep the nearer of the two bracketing words
 # The trim units sit on the reference side, so the trip falls as the word rises.
 proc fixture::trim_search {{target 0.100}} {

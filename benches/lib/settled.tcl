@@ -133,3 +133,23 @@ proc settled::after {side headroom} {
     }
     return [read $edge $headroom]
 }
+
+# Rising codes from a comma list in an environment variable, or the defaults
+proc settled::codes {variable defaults} {
+    set text ""
+    if {[info exists ::env($variable)]} {
+        set text $::env($variable)
+    }
+    if {[string trim $text] eq ""} {
+        return $defaults
+    }
+    set codes [string map {, " "} $text]
+    set previous -1
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15 || $code <= $previous} {
+            error "$variable must be rising codes from 0 to 15: '$text'"
+        }
+        set previous $code
+    }
+    return $codes
+}
