@@ -165,7 +165,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 30
      - CI out of reach of a two-core machine. Adding the model, logic and flow benches and a fault raises the CPU time of CI.
      - medium
-     - The CI run of commit 70c1b78 took 1884 s on 8 cores with 10,638 s (177 min) of CPU, and the README gives the time of every bench's runs. It has not been run pinned to two cores, and ci_time stays in signoff/pending.
+     - The CI run of commit 70c1b78 took 1884 s on 8 cores with 10,638 s (177 min) of CPU, and the README gives the time of every bench's runs. Pinned to two cores, the CI run of commit 38a3212 took 4967 s (82.8 min) with 9,666 s of CPU, on a machine loaded by other runs. That is under the plan's 90 minutes and over the 60 aimed for, and ci_time stays in signoff/pending.
      - wall and CPU time of .ci/run, in the README
    * - 31
      - About 1 uA from V_STORE when hot. At ff, 1.98 V and 70 C the monitor draws 1038 nA (crossings record, schematic), and the current row is judged at typical only.
