@@ -100,10 +100,6 @@ fixture::main {
     # report the agreement, the parameters and the model curve
     figures::print trip_diff_max_mv $worst
     model::print_parameters $parameters
-    set code 0
-    foreach trip $trips {
-        figures::print model_trip_code${code}_mv $trip
-        incr code
-    }
+    figures::print_series model_trip_code%d_mv $trips
     figures::print transient_s [dict get $characterised transient_s]
 }

@@ -14,9 +14,5 @@ fixture::main {
     figures::print step_min_mv $step_min 1e3
     figures::print step_max_mv $step_max 1e3
     figures::print trim_word $word 1.0 0
-    set code 0
-    foreach trip $trips {
-        figures::print trip_code${code}_mv $trip 1e3
-        incr code
-    }
+    figures::print_series trip_code%d_mv $trips 1e3
 }

@@ -49,8 +49,8 @@ fixture::main {
     set curve {}
     for {set word 0} {$word < 64} {incr word} {
         lappend curve $trips($word)
-        figures::print trip_word${word}_mv $trips($word) 1e3
     }
+    figures::print_series trip_word%d_mv $curve 1e3
 
     # report the reach either side of word 32 and the largest step
     lassign [figures::span $curve 32] down up

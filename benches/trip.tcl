@@ -14,10 +14,6 @@ fixture::main {
     figures::print step_min_mv $step_min 1e3
     figures::print step_max_mv $step_max 1e3
     figures::print bow_mv [figures::bow $trips] 1e3
-    set code 0
-    foreach trip $trips {
-        figures::print trip_code${code}_mv $trip 1e3
-        incr code
-    }
+    figures::print_series trip_code%d_mv $trips 1e3
     figures::print transient_s [fixture::transient_seconds] 1.0
 }

@@ -134,6 +134,14 @@ test trim-garbled "a garbled decision fails" -body {
 } -returnCodes error -match glob -result "*garbled*"
 
 # figure arithmetic
+test print-series "prints each value under its indexed name, scaled" -body {
+    figures::print_series trip_code%d_mv {0.0203 0.0311} 1e3
+} -output "trip_code0_mv = 20.300\ntrip_code1_mv = 31.100\n"
+
+test print-series-garbled "a value that is no number fails before anything is printed" -body {
+    figures::print_series trip_code%d_mv {0.02 x}
+} -output "" -returnCodes error -match glob -result "not a finite number*"
+
 test steps-bowed "step range of a bowed curve" -body {
     lmap value [figures::step_range [read_case curve_bowed.txt]] {format %.1f $value}
 } -result {10.0 10.4}

@@ -97,6 +97,16 @@ proc figures::print {name value {scale 1.0} {digits 3}} {
     puts [format "%s = %.${digits}f" $name [expr {$value * $scale}]]
 }
 
+# Print a list of figures named by a pattern with an index from 0
+proc figures::print_series {pattern values {scale 1.0} {digits 3}} {
+    numbers $values
+    set index 0
+    foreach value $values {
+        print [format $pattern $index] $value $scale $digits
+        incr index
+    }
+}
+
 # Distance of a search answer from the expected code
 # A wrong harvest or over flag, or a search that never ended, counts 16.
 proc figures::code_error {answer code over harvest} {

@@ -266,7 +266,7 @@ proc fixture::trip_curve {word} {
 # The window holds the code-8 trip at word 32 at every corner. search.tcl must be loaded.
 proc fixture::own_trip {code word} {
     start 1e-6 trip
-    fixture::code $code
+    code $code
     trim $word
     set trip [dict get [search::trip fixture::decide 0.040 0.160] trip]
     ngspice::stop

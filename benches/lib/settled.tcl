@@ -135,10 +135,10 @@ proc settled::after {side headroom} {
 }
 
 # Rising codes from a comma list in an environment variable, or the defaults
-proc settled::codes {variable defaults} {
+proc settled::codes {name defaults} {
     set text ""
-    if {[info exists ::env($variable)]} {
-        set text $::env($variable)
+    if {[info exists ::env($name)]} {
+        set text $::env($name)
     }
     if {[string trim $text] eq ""} {
         return $defaults
@@ -147,7 +147,7 @@ proc settled::codes {variable defaults} {
     set previous -1
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 15 || $code <= $previous} {
-            error "$variable must be rising codes from 0 to 15: '$text'"
+            error "$name must be rising codes from 0 to 15: '$text'"
         }
         set previous $code
     }
