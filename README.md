@@ -153,8 +153,9 @@ Records outside CI, each with the run that made it: the drift of a part trimmed 
 | CI of commit 70c1b78, clean clone, empty HOME | 8 | 1884 s (31.4 min) | 10,638 s (177 min) |
 | CI of commit 38a3212, clean clone, empty HOME, `taskset -c 0,1` | 2 | 4967 s (82.8 min) | 9,666 s (161 min) |
 | CI of commit 37b6989, clean clone, empty HOME, `taskset -c 2-7` | 6 | 2261 s (37.7 min) | 10,504 s (175 min) |
+| CI of commit 88ec587, clean clone, empty HOME | 8 | 2107 s (35.1 min) | 13,765 s (229 min) |
 
-Of the 1884 s, the specification rows of run `haztrip` took 1509 s and its four planted faults 360 s, with run `comparator` (about 510 s) alongside. One comparator transient of two 1 us clock periods took 2.1 to 2.4 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), against 4.0 to 4.7 s in the CI run of commit b406036 on another machine of the same kind. The two-core run shared the machine with the six-core run on the other cores for its last 75 minutes, and with record simulations before that, so its time is that of a loaded machine. Between 38a3212 and 37b6989 only the documents, the records outside CI and two shared procedures of the benches changed, and the six-core run gave the same figures as the run of 70c1b78. The two-core run is under the 90 minutes of the plan and over the 60 aimed for, and the eight-core run is over its 30 minutes, with its longest single run (trimrange at fast, 501 s) over the 5 minutes of the plan, so ci_time stays in signoff/pending.
+Of the 1884 s, the specification rows of run `haztrip` took 1509 s and its four planted faults 360 s, with run `comparator` (about 510 s) alongside. One comparator transient of two 1 us clock periods took 2.1 to 2.4 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), against 4.0 to 4.7 s in the CI run of commit b406036 on another machine of the same kind. The two-core run shared the machine with the six-core run on the other cores for its last 75 minutes, and with record simulations before that, so its time is that of a loaded machine. Between 38a3212 and 37b6989 only the documents, the records outside CI and two shared procedures of the benches changed, and the six-core run gave the same figures as the run of 70c1b78. The run of commit 88ec587, whose benches print the same figures as those of 70c1b78, took 3.0 to 3.3 s a transient against 2.1 to 2.4 s and 30% more CPU, so the same benches cost more or less from one run to the next on this machine. The two-core run is under the 90 minutes of the plan and over the 60 aimed for, and the eight-core run is over its 30 minutes, with its longest single run (trimrange at fast, 501 s) over the 5 minutes of the plan, so ci_time stays in signoff/pending.
 
 The time of each bench's runs in that CI run, from the times of their run folders' files, is below. Each run is one ngspice or Icarus process, and the flow runs on up to two threads. The runs shared the 8 cores with each other, and at times more runs than cores were active, so the sum, about 12,900 s, lies above the 10,638 s of CPU that the whole run used.
 
