@@ -126,6 +126,21 @@ drift: layout
 	done | bash records/sim.sh $(RECORDS)/drift; status=$$?; \
 	tclsh records/report.tcl drift $(RECORDS)/drift && exit $$status
 
+# Trips of a part trimmed once at 27 C and 1.8 V, at the supply and temperature extremes of each process
+# Nominal devices. TRIM_ONCE_OPTIONS=--schematic runs the comparator's schematic instead of its extraction.
+TRIM_ONCE_OPTIONS ?=
+
+.PHONY: trim-once
+trim-once: layout
+	for corner in tt slow fast; do \
+		for vdd in 1.62 1.98; do \
+			for temp in 0 70; do \
+				echo "$$corner-$${vdd}V-$${temp}C -- records/haztrip_records.toml trimonce --corner $$corner --samples 0 --at vdd=$$vdd --at temp=$$temp $(TRIM_ONCE_OPTIONS)"; \
+			done; \
+		done; \
+	done | bash records/sim.sh $(RECORDS)/trim-once; status=$$?; \
+	tclsh records/report.tcl trimonce $(RECORDS)/trim-once && exit $$status
+
 # Input-referred noise at the code-8 trip from .noise and a timed transient, at tt and slow
 .PHONY: noise
 noise: layout

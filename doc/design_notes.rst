@@ -248,6 +248,26 @@ No derate report in the installed OpenSTA
 KLayout wrote to the root folder with an empty HOME
    With HOME empty, as in CI, the GDS merge of the flow's last stage created /.klayout. The flow script sets HOME to its own output folder when HOME is empty.
 
+Revised input stage
+-------------------
+
+The figures in this part come from development runs of the benches on copies of the comparator schematic (``signoff sim`` with a configuration outside signoff/ that includes the locked limits), named by their run folders under build/dev/, unless a line says extracted.
+
+A precharged common source leaves the unit sources floating
+   Holding cs at V_STORE through precharge (xreset_cs), with every switch line turned on while clk is low, was meant to start every decision from the same state. It does not. Once cs reaches V_STORE every NMOS source switch has its gate, source and drain at V_STORE and conducts nothing, so each unit source floats a threshold below its gate and still creeps with the time since the last decision. In an operating point with clk low at tt, cs sits at 1.800 V and the unit sources between 1.467 and 1.545 V. The trip 1 ms after an above decision then lay up to 5.62 mV above the 1 us trip (code 8 at tt, stage/runs/a1_rate_tt), against 1.72 mV for the landed comparator. No level of cs can define these sources through NMOS switches. The change is kept for its other effects, and the rate dependence stays open.
+
+Driver PMOS leak at ff and 70 C
+   The store current at ff, 1.98 V and 70 C was 639 nA with the first revised netlist (stage/runs/a1_current_fast) and 1038 nA for the landed one, nearly all of it off-leakage of the 0.15 um long pfet_01v8 in the line drivers whose line is low while clk is high (about 24 nA per um; 379 nA for the 16 um bit-3 reference pull-up alone). The tail carries 27 pA, so a two-device tail was dropped. Every PMOS of the block but the always-on base pull-ups is now 0.3 um long, with the line and reset PMOS twice as wide to keep their drive, and the store current at fast is 37.0 nA on the schematic with 8.39 um base units (gate/a1b_current_fast) and 39.8 nA extracted with the final sizes (ax/current_fast). The longer pull-ups lowered the step by about 3%, which an 8.05 um base unit (8.39 before) gave back.
+
+Gate-switched units trip with their line drivers
+   Units switched by their gates, with every source on cs, leave no floating node, and the trip 1 ms after an above decision lay within 1 mV of the 1 us trip at codes 0, 8 and 15 at tt (-0.90, -0.98 and -0.79 mV, gate/g1_rate_tt). The trip then depends on how fast the line drivers restore the gate lines that the falling cs kicks. Halving the drive of the pull-ups moved the code-0 trip from 32 to 66 mV at tt (gate/g6_trip_tt against gate/g7_trip_tt), and at ff, 27 C and 1.8 V the code-8 trip at word 32 lay at 65 mV with one driver size and 114 mV with twice that size, with a bow of up to 17.7 mV (gate/g8_trip_ff27, gate/g9_trip_ff27). A part trimmed once then missed by 39.9 mV at slow and 23.8 mV at fast (gate/g8_once_slow, gate/g8_once_fast, nominal devices). The topology was drawn (4,845 um2) but not kept, because its corner behaviour was not understood in time.
+
+Wiring on the unit's internal node bends the trip curve
+   In the first redraw the extracted step rose from 9.3 mV on the schematic to 11.8 mV at the code 11 to 12 step, with a bow of 3.46 mV. Removing the wiring capacitance of every internal node (between an input device and its switch) from a copy of the extraction gave steps of 9.08 to 10.27 mV and a bow of 1.68 mV, while removing the code lines' coupling to the drains or the internal nodes' coupling to cs did not. Those nodes now get one via at the foot of their contacts instead of full-height metal, and single-finger units join input and switch with a short metal1 bar, which cut their wiring from about 1.05 to 0.58 fF per um of width (layout2/final_tt, extracted, bow 2.45 mV).
+
+The precharge needs short time steps
+   A probe cannot take a larger step limit than 5 ns. Every limit from 7.5 to 50 ns moved a trip by 0.25 to 1.3 mV, and the precharge before the read decision is the part that needs the short steps (doc/ci_budget.rst). The probe's time was cut instead by guiding the step for 8 ns after each rising edge, not 12, and stopping the run 40 ns after the read edge, which moved no trip by more than 0.06 mV at the three corners.
+
 Records outside CI
 ------------------
 

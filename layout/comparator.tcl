@@ -1,147 +1,50 @@
 # Haztrip comparator layout
 
-# Device sizes: type, width and length in um, as in spice/haztrip_comparator.spice,
-# and optionally the widest finger when it is not finger_max
-array set size {
-    unit_input           {lvt  1     2}
-    unit_switch          {nfet 2     0.15}
-    partner_input        {lvt  3     2}
-    partner_switch       {nfet 6     0.15}
-    base_input           {lvt  8.91  2}
-    base_switch          {nfet 17.8  0.15}
-    trim_input           {lvt  0.84  2}
-    trim_switch          {nfet 1.68  0.15}
-    sense_dummy          {lvt  3.92  2}
-    sense_dummy_switch   {nfet 7.84  0.15}
-    row_dummy            {lvt  2     2}
-    base_sense_up        {pfet 144.4 0.15  5.3}
-    base_ref_up          {pfet 85.7  0.15  5.3}
-    code0_in_up          {pfet 0.84  0.15}
-    code0_in_down        {nfet 0.42  0.15}
-    code0_copy_up        {pfet 0.84  0.15}
-    code0_copy_down      {nfet 0.42  0.15}
-    code0_sense_up       {pfet 0.67  0.15}
-    code0_sense_down     {nfet 0.42  0.15}
-    code0_ref_up         {pfet 2     0.15}
-    code0_ref_down       {nfet 1     0.15}
-    code1_in_up          {pfet 0.84  0.15}
-    code1_in_down        {nfet 0.42  0.15}
-    code1_copy_up        {pfet 0.84  0.15}
-    code1_copy_down      {nfet 0.42  0.15}
-    code1_sense_up       {pfet 1.33  0.15}
-    code1_sense_down     {nfet 0.67  0.15}
-    code1_ref_up         {pfet 4     0.15}
-    code1_ref_down       {nfet 2     0.15}
-    code2_in_up          {pfet 0.84  0.15}
-    code2_in_down        {nfet 0.42  0.15}
-    code2_copy_up        {pfet 0.84  0.15}
-    code2_copy_down      {nfet 0.42  0.15}
-    code2_sense_up       {pfet 2.67  0.15}
-    code2_sense_down     {nfet 1.33  0.15}
-    code2_ref_up         {pfet 8     0.15}
-    code2_ref_down       {nfet 4     0.15}
-    code3_in_up          {pfet 0.84  0.15}
-    code3_in_down        {nfet 0.42  0.15}
-    code3_copy_up        {pfet 0.84  0.15}
-    code3_copy_down      {nfet 0.42  0.15}
-    code3_sense_up       {pfet 5.33  0.15}
-    code3_sense_down     {nfet 2.67  0.15}
-    code3_ref_up         {pfet 16    0.15}
-    code3_ref_down       {nfet 8     0.15}
-    trim0_in_up          {pfet 0.84  0.15}
-    trim0_in_down        {nfet 0.42  0.15}
-    trim0_line_up        {pfet 0.56  0.15}
-    trim0_line_down      {nfet 0.42  0.15}
-    trim1_in_up          {pfet 0.84  0.15}
-    trim1_in_down        {nfet 0.42  0.15}
-    trim1_line_up        {pfet 1.12  0.15}
-    trim1_line_down      {nfet 0.56  0.15}
-    trim2_in_up          {pfet 0.84  0.15}
-    trim2_in_down        {nfet 0.42  0.15}
-    trim2_line_up        {pfet 2.24  0.15}
-    trim2_line_down      {nfet 1.12  0.15}
-    trim3_in_up          {pfet 0.84  0.15}
-    trim3_in_down        {nfet 0.42  0.15}
-    trim3_line_up        {pfet 4.48  0.15}
-    trim3_line_down      {nfet 2.24  0.15}
-    trim4_in_up          {pfet 0.84  0.15}
-    trim4_in_down        {nfet 0.42  0.15}
-    trim4_line_up        {pfet 8.96  0.15}
-    trim4_line_down      {nfet 4.48  0.15}
-    trim5_in_up          {pfet 0.84  0.15}
-    trim5_in_down        {nfet 0.42  0.15}
-    trim5_line_up        {pfet 17.92 0.15}
-    trim5_line_down      {nfet 8.96  0.15}
-    tail                 {nfet 20    0.15  3.4}
-    cap                  {nfet 7     6     7}
-    latch_np             {nfet 8     0.3}
-    latch_nn             {nfet 8     0.3}
-    latch_pp             {pfet 16    0.3   5.4}
-    latch_pn             {pfet 16    0.3   5.4}
-    reset_outp           {pfet 0.42  0.15}
-    reset_outn           {pfet 0.42  0.15}
-    reset_ds             {pfet 0.42  0.15}
-    reset_dr             {pfet 0.42  0.15}
-}
-
-# Common-centroid array. Each row of the upper half lists pairs by kind, and
-# the second unit of each pair sits at the point mirrored about the array
-# centre, so every group has its centroid there. The single code 0 unit and its
-# partner, and the single trim unit and the sense dummy, are pairs of their own
-# beside the sense base unit at the centre.
-set upper_rows {
-    {S 2 R 1 t5 11 t1 1 t2 2}
-    {S 2 R 1 c3 4 p3 4 t5 5}
-    {S 2 R 2 t4 8 t3 4 p1 1}
-    {S 4 R 2 r 2 c2 2 p2 2 c1 1}
-}
-set middle_row {S 2 R 1 s 1}
-set middle_pairs {tX cp0}
-set middle_unit s
-
-# Stripe order by segment, bottom up, with "-" for an empty track. Nets not
-# listed go below in name order. The drains, the latch outputs and their
-# neighbours are mirrored so that both sides see the same wiring load. The
-# latch outputs also keep four tracks from the drains, because even matched
-# coupling between a latch output and a drain raises the trip, by about
-# 3 mV per femtofarad on each side.
-array set stripe_order {
-    array  {sense_on veh ds cs dr vstore ref_on}
-    bottom {clk vss - cs ds - - - outp - outn - - - dr}
-    latch_up {vstore clk ds - - - outp outn - - - dr}
-}
-
-# Trunks of the latch nodes and their neighbours sit at mirrored places, clear
-# of every other trunk, because a few tenths of a femtofarad more coupling to
-# one latch output than to the other moves the trip by millivolts. The common
-# source trunk is kept well away from them, and vss guards run on either side
-# of each latch output trunk.
-array set trunk_place {ds -2.0 dr 2.0 outp -4.5 outn 4.5 clk 0.0 cs -25.0}
-set sensitive {ds dr outp outn clk}
-set trunk_clearance 3.0
-set guard_place {-6.0 -3.25 3.25 6.0}
-set plate_length 9.5
-array set output_stub {outp 3.0 outn 0.0}
-
-# Wiring grid in um
+set netlist spice/haztrip_comparator.spice
 set finger_max 4.0
-set array_height 4.52
-set stripe_pitch 0.42
 set stripe_first 0.16
+set stripe_pitch 0.42
+set array_tracks 11
 set trunk_pitch 0.66
-set tap(n) {-1.01 -0.60}
-set tap(p) {-1.21 -0.80}
+set trunk_clearance 3.0
+set riser_gap 0.62
+set tight_gap 0.30
+set segment_gap 2.0
 set level_gap 0.42
 set well_gap 0.8
 set ring_margin 1.2
+array set tap {n {-1.01 -0.60} p {-1.21 -0.80}}
+array set pad {n {0.39 0.16} p {0.435 0.205}}
+array set below {nfet 0.44 lvt 0.44 pfet 0.50 dummy 0.13}
 
-# Layout units
-proc iu {value} {
-    return [expr {int(round($value * 200.0))}]
+# Pairs of each group in the upper array rows, top row first, and in the left
+# half of the middle row. Pairs not named here fill the shortest rows.
+set row_pattern {
+    {trim5_on 11 trim1_on 1 trim2_on 2}
+    {trim5_on 5 code3_sense 4 code3_ref 4}
+    {trim4_on 8 trim3_on 4 code1_ref 1}
+    {ref_on 2 code2_sense 2 code2_ref 2 code1_sense 1}
+}
+set middle_pattern {sense_on 1}
+
+# Latch outputs keep four tracks from the drains, since even matched coupling
+# between an output and a drain raises the trip by about 3 mV per femtofarad.
+# In the array dr runs below cs, so the many short reference drain columns
+# bring dr within about 15 fF of ds.
+array set segment_order {
+    array {@ veh dr cs ds vstore}
+    latch_n {ds - - - outp outn}
+    latch_n_right {dr - - - outn outp}
+    latch_p {ds - - - outp outn}
+    latch_p_right {dr - - - outn outp}
+    tail {cs tail_stack}
+    reset {cs}
 }
 
+proc iu {value} {return [expr {int(round($value * 200.0))}]}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -155,107 +58,156 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3_at {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.22}] [expr {$x + 0.19}] [expr {$y + 0.22}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 proc mcon_at {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Split a device into generator pieces no wider than finger_max. Short gates
-# get one finger a piece, because their gate contact leaves no room for a riser
-# between the source and drain contacts.
-proc pieces {kind} {
-    global size finger_max
-    lassign $size($kind) type width length widest
-    if {$widest eq ""} {set widest $finger_max}
-    set width [expr {double($width)}]
-    set count [expr {int(ceil($width / $widest - 1e-6))}]
-    set finger [expr {round($width / $count * 100.0) / 100.0}]
-    if {$length >= 1.0} {
-        return [list [list $type $finger $length $count]]
+# Read the schematic
+set deck [open $netlist]
+set text [regsub -all {\n\+} [read $deck] " "]
+close $deck
+set cell ""
+set unit_lines {}
+foreach line [split $text \n] {
+    set words [regexp -all -inline {\S+} [lindex [split $line "\$"] 0]]
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt"} {set cell [lindex $words 1]; continue}
+    if {$first eq ".ends"} {set cell ""; continue}
+    if {![string match x* $first]} {continue}
+    set model [lindex $words 5]
+    if {[regexp {^sky130_fd_pr__(nfet_01v8_lvt|nfet_01v8|pfet_01v8)$} $model -> kind]} {
+        regexp { w=(\S+)} " $words" -> width
+        regexp { l=(\S+)} " $words" -> length
+        set record [list [dict get {nfet_01v8_lvt lvt nfet_01v8 nfet pfet_01v8 pfet} $kind] $width $length {*}[lrange $words 1 3]]
+        if {$cell eq "haztrip_comparator"} {
+            set device($first) $record
+            lappend device_order $first
+        } else {
+            dict set kinds $cell $first $record
+        }
+    } elseif {$cell eq "haztrip_comparator"} {
+        lappend unit_lines [list $first [lindex $words end] {*}[lrange $words 1 4]]
     }
-    set result {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend result [list $type $finger $length 1]
-    }
-    return $result
 }
 
-# One schematic device as items of a segment: pieces with drain, gate and source nets
-proc device {kind drain gate source} {
-    set result {}
-    foreach piece [pieces $kind] {
-        lappend result [concat $piece [list $drain $gate $source]]
+# Array units: input device and its own source switch
+set units {}
+foreach entry $unit_lines {
+    lassign $entry name kind drain gate - enable
+    lassign [lsort [dict keys [dict get $kinds $kind]]] input switch
+    lappend units [list $name [lrange [dict get $kinds $kind $input] 0 2] [lrange [dict get $kinds $kind $switch] 0 2] $drain $gate $enable]
+}
+foreach name [array names device] {
+    if {![info exists device($name)]} {continue}
+    lassign $device($name) type width length drain gate source
+    if {$type ne "lvt"} {continue}
+    foreach other [array names device] {
+        lassign $device($other) - - - switch_drain switch_gate switch_source
+        if {$other ne $name && $switch_drain eq $source && $switch_source eq "cs"} {
+            lappend units [list $name [lrange $device($name) 0 2] [lrange $device($other) 0 2] $drain $gate $switch_gate]
+            unset device($name) device($other)
+            break
+        }
     }
-    return $result
 }
 
-# The mirror image of a group of pieces: reversed order, each piece flipped
+# Pieces are generator cells: type, finger, length, fingers, drain, gate, source, flip, group
+proc piece {record drain gate source {fraction 1.0} {group ""}} {
+    global finger_max
+    lassign $record type width length
+    set width [expr {$width * $fraction}]
+    set count [expr {int(ceil($width / $finger_max - 1e-6))}]
+    set finger [expr {round($width / $count * 200.0) / 200.0}]
+    return [list $type $finger $length $count $drain $gate $source 0 $group]
+}
+
+proc device_piece {name {fraction 1.0}} {
+    global device used
+    if {![info exists device($name)]} {error "no device $name in the schematic"}
+    set used($name) 1
+    lassign $device($name) type width length drain gate source
+    return [piece $device($name) $drain $gate $source $fraction]
+}
+
+proc unit_pieces {unit} {
+    lassign $unit name input switch drain gate enable
+    return [list [piece $input $drain $gate @$name 1.0 $enable] [piece $switch @$name $enable cs]]
+}
+
 proc mirror {pieces} {
-    set result {}
-    foreach piece [lreverse $pieces] {
-        lappend result [lreplace [concat $piece {0}] 7 7 1]
-    }
-    return $result
+    return [lmap piece [lreverse $pieces] {lset piece 7 [expr {1 - [lindex $piece 7]}]}]
 }
 
-# An item is a slot width, zero for its own, and its pieces
-proc item {pieces {slot 0.0}} {
-    return [list $slot $pieces]
+# Geometry of a piece
+proc short {piece} {expr {[lindex $piece 2] < 1.0 && [lindex $piece 0] ne "dummy"}}
+proc alternating {piece} {expr {[lindex $piece 2] < 0.26 && [lindex $piece 3] > 1}}
+proc pitch {piece} {
+    lassign $piece type finger length count
+    expr {[alternating $piece] ? 0.48 : $length + 0.29}
+}
+proc piece_width {piece} {expr {[lindex $piece 3] * [pitch $piece] + 0.29}}
+proc riser_side {piece} {
+    if {![short $piece]} {return 0}
+    expr {[lindex $piece 7] ? -1 : 1}
+}
+proc gap {left right} {
+    global riser_gap tight_gap
+    set count [expr {([riser_side $left] == 1) + ([riser_side $right] == -1)}]
+    expr {$count == 0 ? $tight_gap : $count * $riser_gap}
 }
 
-# Array units: input device and its own series switch
-set local_count 0
-proc unit {kind drain gate enable} {
-    global local_count
-    incr local_count
-    set local "@local$local_count"
-    switch $kind {
-        base {set input base_input; set switch base_switch}
-        partner {set input partner_input; set switch partner_switch}
-        trim {set input trim_input; set switch trim_switch}
-        default {set input unit_input; set switch unit_switch}
-    }
-    return [concat [device $input $drain $gate $local] [device $switch $local $enable cs]]
-}
-
-proc array_item {kind} {
-    switch -regexp -matchvar match $kind {
-        {^S$} {return [unit base ds veh sense_on]}
-        {^R$} {return [unit base dr vstore ref_on]}
-        {^s$} {return [unit unit ds veh sense_on]}
-        {^r$} {return [unit unit dr vstore ref_on]}
-        {^c([0-3])$} {return [unit unit ds veh code[lindex $match 1]_sense]}
-        {^p([0-3])$} {return [unit partner dr vstore code[lindex $match 1]_ref]}
-        {^t([0-5])$} {return [unit trim dr vstore trim[lindex $match 1]_on]}
-        {^X$} {
-            return [concat [device sense_dummy ds veh sense_dummy] \
-                [device sense_dummy_switch sense_dummy vss cs]]
+# Lay items out from x, each centred in its slot; an item is a slot width and pieces
+proc lay_out {items x} {
+    set placed {}
+    set previous {}
+    foreach item $items {
+        lassign $item slot pieces
+        set pad [expr {max(0.0, $slot - [item_width $pieces]) / 2.0}]
+        set x [expr {$x + $pad}]
+        foreach piece $pieces {
+            if {$previous ne ""} {set x [expr {$x + [gap $previous $piece]}]}
+            lappend placed [list $x $piece]
+            set x [expr {$x + [piece_width $piece]}]
+            set previous $piece
         }
-        {^D$} {
-            lassign $::size(row_dummy) type width length
-            return [list [list dummy $width $length 1 vss vss vss]]
-        }
+        set x [expr {$x + $pad}]
     }
-    error "unknown array kind $kind"
+    return [list $placed $x]
 }
 
-# Partner kinds of the mirrored position
-proc partner_of {kind} {
-    if {$kind eq "cp0"} {return {c0 p0}}
-    if {$kind eq "tX"} {return {t0 X}}
-    return [list $kind $kind]
+proc item_width {pieces} {
+    set width 0.0
+    set previous {}
+    foreach piece $pieces {
+        if {$previous ne ""} {set width [expr {$width + [gap $previous $piece]}]}
+        set width [expr {$width + [piece_width $piece]}]
+        set previous $piece
+    }
+    return $width
 }
+
+proc items_width {items} {
+    lassign [lay_out $items 0.0] placed end
+    return $end
+}
+
+proc items {piece_lists} {lmap pieces $piece_lists {list 0.0 $pieces}}
 
 # Spread kinds evenly along a row
 proc spread {counts} {
-    set total 0
-    foreach {kind count} $counts {incr total $count}
-    set placed [dict create]
-    foreach {kind count} $counts {dict set placed $kind 0}
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set placed [dict map {kind count} $counts {set count 0}]
     set order {}
     for {set step 1} {$step <= $total} {incr step} {
         set best ""
         set lag -1e9
-        foreach {kind count} $counts {
+        dict for {kind count} $counts {
             set behind [expr {double($step) * $count / $total - [dict get $placed $kind]}]
             if {$behind > $lag} {set lag $behind; set best $kind}
         }
@@ -265,319 +217,361 @@ proc spread {counts} {
     return $order
 }
 
-# Levels: each holds segments side by side, and every segment has its own stripes
-set levels {}
-proc add_level {kind segments} {
-    global levels
-    lappend levels [list $kind $segments]
+# Group the units by enable line and pair them, units of one size first and
+# narrow pairs first
+set groups [dict create]
+foreach unit $units {dict lappend groups [lindex $unit 5] $unit}
+set pairs [dict create]
+set singles {}
+foreach enable [lsort [dict keys $groups]] {
+    set members [lsort -real -index {1 1} [dict get $groups $enable]]
+    set sizes [dict create]
+    foreach unit $members {dict lappend sizes [lindex $unit 1 1] $unit}
+    set odd {}
+    dict for {size same} $sizes {
+        for {set index 0} {$index + 1 < [llength $same]} {incr index 2} {
+            dict lappend pairs $enable [lrange $same $index [expr {$index + 1}]]
+        }
+        if {[llength $same] % 2} {lappend odd [lindex $same end]}
+    }
+    for {set index 0} {$index + 1 < [llength $odd]} {incr index 2} {
+        dict lappend pairs $enable [lrange $odd $index [expr {$index + 1}]]
+    }
+    if {[llength $odd] % 2} {lappend singles [lindex $odd end]}
+}
+set centre [lsearch -inline -index 5 $singles sense_on]
+if {$centre eq ""} {set centre [lindex $singles 0]}
+set singles [lsearch -all -inline -not -exact $singles $centre]
+set single_pairs {}
+for {set index 0} {$index < [llength $singles]} {incr index 2} {
+    lappend single_pairs [lrange $singles $index [expr {$index + 1}]]
 }
 
-proc segment {name full items {start ""}} {
-    return [list $name $full $items $start]
+# Take pairs for each row from the pattern
+proc take {enable count} {
+    global pairs
+    set taken [lrange [dict get $pairs $enable] 0 [expr {$count - 1}]]
+    dict set pairs $enable [lrange [dict get $pairs $enable] $count end]
+    return $taken
+}
+set row_pairs {}
+foreach counts [concat [lreverse $row_pattern] [list $middle_pattern]] {
+    set row {}
+    dict for {enable count} $counts {dict set row $enable [take $enable $count]}
+    lappend row_pairs $row
+}
+set middle [expr {[llength $row_pairs] - 1}]
+
+# Fill the shortest rows with the remaining pairs, the middle row counting twice
+proc pair_width {pair} {
+    tcl::mathfunc::max {*}[lmap unit $pair {item_width [unit_pieces $unit]}]
+}
+proc row_width {row index} {
+    global middle middle_extra
+    set width [expr {$index == $middle ? $middle_extra / 2.0 : 0.0}]
+    dict for {enable members} $row {
+        foreach pair $members {set width [expr {$width + [pair_width $pair] + 0.62}]}
+    }
+    expr {$index == $middle ? 2.0 * $width : $width}
+}
+set middle_extra [expr {[item_width [unit_pieces $centre]] + 2.0 * [tcl::mathop::+ 0.0 {*}[lmap pair $single_pairs {expr {[pair_width $pair] + 0.62}}]]}]
+set rest [dict create]
+dict for {enable members} $pairs {
+    if {[llength $members]} {dict set rest $enable [llength $members]}
+}
+foreach enable [spread $rest] {
+    set pair [take $enable 1]
+    set best 0
+    set best_width 1e9
+    for {set index 0} {$index < [llength $row_pairs]} {incr index} {
+        set trial [lindex $row_pairs $index]
+        dict lappend trial $enable {*}$pair
+        set width [row_width $trial $index]
+        if {$width < $best_width} {set best $index; set best_width $width}
+    }
+    set row [lindex $row_pairs $best]
+    dict lappend row $enable {*}$pair
+    lset row_pairs $best $row
 }
 
-# Geometry of one piece: diffusion width
-proc piece_width {piece} {
-    lassign $piece type finger length count
-    return [expr {$count * $length + ($count + 1) * 0.29}]
+# Array rows: every pair's second unit is the mirror image through the array
+# centre of its first, so every group has its centroid there
+set dummy [list dummy 2 2 1 vss vss vss 0 ""]
+proc pair_items {row} {
+    set counts [dict map {enable members} $row {llength $members}]
+    set taken [dict map {enable members} $row {set members 0}]
+    set first {}
+    set second {}
+    foreach enable [spread $counts] {
+        set pair [lindex [dict get $row $enable] [dict get $taken $enable]]
+        dict incr taken $enable
+        set slot [pair_width $pair]
+        lappend first [list $slot [unit_pieces [lindex $pair 0]]]
+        lappend second [list $slot [mirror [unit_pieces [lindex $pair 1]]]]
+    }
+    return [list $first [lreverse $second]]
+}
+set upper {}
+set lower {}
+foreach row [lrange $row_pairs 0 end-1] {
+    lassign [pair_items $row] first second
+    lappend upper [concat [list [list 0 [list $dummy]]] $first [list [list 0 [list $dummy]]]]
+    set lower [linsert $lower 0 [concat [list [list 0 [list $dummy]]] $second [list [list 0 [list $dummy]]]]]
+}
+lassign [pair_items [lindex $row_pairs $middle]] first second
+foreach pair $single_pairs {
+    set slot [pair_width $pair]
+    lappend first [list $slot [unit_pieces [lindex $pair 0]]]
+    set second [linsert $second 0 [list $slot [mirror [unit_pieces [lindex $pair 1]]]]]
+}
+set middle_row [concat [list [list 0 [list $dummy]]] $first [list [list 0 [unit_pieces $centre]]] $second [list [list 0 [list $dummy]]]]
+set array_rows [concat $upper [list $middle_row] $lower]
+
+# Rows are kind, full nets and segments; a segment is name, start and items
+set rows {}
+proc centred {name items} {
+    return [list $name [expr {-[items_width $items] / 2.0}] $items]
 }
 
-# One gap for every piece keeps a mirrored unit the exact image of its pair
-proc piece_gap {piece} {
-    return 0.62
+# Latch devices of the outp side, mirrored for the outn side
+proc outn_side {name} {string map {_np _nn _pp _pn outp outn _ds _dr} $name}
+proc halves {name} {
+    global device
+    set fraction [expr {[lindex $device($name) 1] >= 0.84 ? 0.5 : 1.0}]
+    set piece [device_piece $name $fraction]
+    expr {$fraction < 1.0 ? [list [list $piece] [list $piece]] : [list [list $piece] {}]}
+}
+proc side_items {names} {
+    set left [items [lmap name $names {list [device_piece $name]}]]
+    set right [items [lmap name [lreverse $names] {mirror [list [device_piece [outn_side $name]]]}]]
+    return [list $left $right]
 }
 
-proc pieces_width {pieces} {
+# Caps are drawn as one device a side, since parallel fingers merge in LVS
+proc merged {pattern} {
+    global device used
     set width 0.0
-    foreach piece $pieces {
-        set width [expr {$width + [piece_width $piece] + [piece_gap $piece]}]
+    foreach name [lsort [array names device $pattern]] {
+        set width [expr {$width + [lindex $device($name) 1]}]
+        set used($name) 1
+        set record $device($name)
     }
-    return $width
+    lset record 1 $width
+    lassign $record - - - drain gate source
+    return [piece $record $drain $gate $source]
 }
 
-# Lay items out from x, each centred in its slot. A flipped piece whose riser
-# would meet the riser of the piece before it gets one more gap.
-proc lay_out {items x} {
-    set placed {}
-    set previous_jog 0
-    foreach item $items {
-        lassign $item slot item_pieces
-        set pad [expr {max(0.0, $slot - [pieces_width $item_pieces]) / 2.0}]
-        set x [expr {$x + $pad}]
-        foreach piece $item_pieces {
-            set flip [expr {[lindex $piece 7] eq "1"}]
-            set jog [expr {[lindex $piece 2] < 1.0 && [lindex $piece 0] ne "dummy"}]
-            if {$flip && $jog && $previous_jog} {
-                set x [expr {$x + 0.62}]
-            }
-            lappend placed [list $x $piece]
-            set x [expr {$x + [piece_width $piece] + [piece_gap $piece]}]
-            set previous_jog [expr {$jog && !$flip}]
-        }
-        set x [expr {$x + $pad}]
-    }
-    return [list $placed $x]
+# Bottom rows: latch PMOS and precharge, then caps, latch NMOS and tail
+set tail_names [lsort [array names device xtail*]]
+if {[llength $tail_names] == 2} {
+    set lower_name [lindex $tail_names [expr {[lindex $device([lindex $tail_names 0]) 5] eq "vss" ? 0 : 1}]]
+    set upper_name [lsearch -inline -not $tail_names $lower_name]
+    set tail_left [items [list [list [device_piece $lower_name 0.5]] [list [device_piece $upper_name 0.5]]]]
+    set tail_items [concat $tail_left [items [list [mirror [list [device_piece $upper_name 0.5]]] [mirror [list [device_piece $lower_name 0.5]]]]]]
+} else {
+    set tail_items [items [list [list [device_piece xtail 0.5]] [mirror [list [device_piece xtail 0.5]]]]]
+}
+lassign [halves xreset_cs] reset_left reset_right
+set reset_items [items [list $reset_left [mirror $reset_right]]]
+set centre_half [expr {max([items_width $tail_items], [items_width $reset_items]) / 2.0 + $segment_gap}]
+
+lassign [side_items {xreset_ds xreset_outp xlatch_pp}] p_left p_right
+set p_start [expr {-$centre_half - [items_width $p_left]}]
+set sense_up [items [list [list [device_piece xbase_sense_up]]]]
+set ref_up [items [list [list [device_piece xbase_ref_up]]]]
+lappend rows [list p {vstore clk vss} [list \
+    [list base_up [expr {$p_start - $segment_gap - [items_width $sense_up]}] $sense_up] \
+    [list latch_p $p_start $p_left] \
+    [centred reset $reset_items] \
+    [list latch_p_right $centre_half $p_right] \
+    [list base_up [expr {-$p_start + $segment_gap}] $ref_up]]]
+
+set n_left [items [list [list [merged xcap_ds*]] [list [device_piece xlatch_np]]]]
+set n_right [items [list [mirror [list [device_piece xlatch_nn]]] [mirror [list [merged xcap_dr*]]]]]
+lappend rows [list n {vss} [list \
+    [list latch_n [expr {-$centre_half - [items_width $n_left]}] $n_left] \
+    [centred tail $tail_items] \
+    [list latch_n_right $centre_half $n_right]]]
+
+foreach row $array_rows {
+    lappend rows [list n {} [list [centred array $row]]]
 }
 
-proc segment_width {items} {
-    return [lindex [lay_out $items 0.0] 1]
+# Line drivers, a segment for each bit, pull-downs below and pull-ups above
+set bits {}
+foreach name [lsort -dictionary [array names device]] {
+    if {[regexp {^x((code|trim)[0-9]+)_} $name -> bit] && $bit ni $bits} {lappend bits $bit}
 }
-
-# Build the array rows, upper half, middle, lower half
-set array_rows {}
-set lower_rows {}
-foreach counts $upper_rows {
-    set upper {}
-    set lower {}
-    foreach kind [spread $counts] {
-        lassign [partner_of $kind] first second
-        lappend upper [list $first $second 0]
-        lappend lower [list $second $first 1]
-    }
-    lappend array_rows $upper
-    set lower_rows [linsert $lower_rows 0 [lreverse $lower]]
-}
-set left {}
-set right {}
-foreach kind [concat [spread $middle_row] $middle_pairs] {
-    lassign [partner_of $kind] first second
-    lappend left [list $first $second 0]
-    set right [linsert $right 0 [list $second $first 1]]
-}
-lappend array_rows [concat $left [list spacer [list $middle_unit $middle_unit 0]] $right]
-set array_rows [concat $array_rows $lower_rows]
-
-# Bottom level: tail, latch pair and integration capacitors
-set bottom_items {}
-foreach drain {ds dr dr ds} {
-    lappend bottom_items [item [device cap vss $drain vss]]
-}
-lappend bottom_items [item [device latch_np outp outn ds]]
-set tail [device tail cs clk vss]
-set half [expr {[llength $tail] / 2}]
-lappend bottom_items [item [lrange $tail 0 [expr {$half - 1}]]]
-lappend bottom_items [item [mirror [lrange $tail $half end]]]
-lappend bottom_items [item [mirror [device latch_nn outn outp dr]]]
-foreach drain {ds dr dr ds} {
-    lappend bottom_items [item [mirror [device cap vss $drain vss]]]
-}
-add_level n [list [segment bottom 1 $bottom_items]]
-
-# Mirrored pairs share one slot width, so the pattern stays point-symmetric
-foreach row [lreverse $array_rows] {
-    set dummy [array_item D]
-    set items [list [item $dummy]]
-    foreach pair $row {
-        if {$pair eq "spacer"} {
-            # match the gap in front of the flipped half
-            lappend items [item {} 0.62]
-            continue
-        }
-        lassign $pair kind partner mirrored
-        set own [array_item $kind]
-        set other [array_item $partner]
-        if {$mirrored} {set own [mirror $own]}
-        lappend items [item $own [expr {max([pieces_width $own], [pieces_width $other])}]]
-    }
-    lappend items [item $dummy]
-    add_level n [list [segment array 1 $items]]
-}
-
-# Line drivers, pull-downs then pull-ups, grouped so each group stays narrow
-set groups {{code 0 1} {code 2 3} {trim 0 1 2} {trim 3 4 5}}
-proc driver_items {group side} {
-    set family [lindex $group 0]
-    set items {}
-    foreach bit [lrange $group 1 end] {
-        set name $family$bit
-        set rail [expr {$side eq "up" ? "vstore" : "vss"}]
-        lappend items [item [device ${name}_in_$side ${name}_n $name $rail]]
-        if {$family eq "code"} {
-            lappend items [item [device ${name}_copy_$side ${name}_p ${name}_n $rail]]
-            lappend items [item [device ${name}_sense_$side ${name}_sense ${name}_n $rail]]
-            lappend items [item [device ${name}_ref_$side ${name}_ref ${name}_p $rail]]
-        } else {
-            lappend items [item [device ${name}_line_$side ${name}_on ${name}_n $rail]]
-        }
-    }
-    return $items
-}
-set down_segments {}
-set up_segments {}
+set driver_names [lmap name $device_order {expr {[info exists device($name)] ? $name : [continue]}}]
+set driver_segments {n {} p {}}
 set widths {}
-foreach group $groups {
-    lappend widths [expr {max([segment_width [driver_items $group down]], [segment_width [driver_items $group up]])}]
+foreach bit $bits {
+    set bit_items {}
+    foreach kind {n p} type {nfet pfet} {
+        set names [lsearch -all -inline -glob $driver_names x${bit}_*]
+        set names [lmap name $names {expr {[lindex $device($name) 0] eq $type ? $name : [continue]}}]
+        dict set bit_items $kind [items [lmap name $names {list [device_piece $name]}]]
+    }
+    lappend widths [expr {max([items_width [dict get $bit_items n]], [items_width [dict get $bit_items p]])}]
+    lappend driver_items $bit_items
 }
-set start [expr {-[lindex $widths 0] - [lindex $widths 1] - 2.4 - 8.0}]
-foreach group $groups width $widths {
-    lappend down_segments [segment [join $group _] 0 [driver_items $group down] $start]
-    lappend up_segments [segment [join $group _] 0 [driver_items $group up] $start]
-    set start [expr {$start + $width + 2.4}]
-    if {$group eq [lindex $groups 1]} {set start 8.0}
+# Keep the drivers off the middle, where the trunks of the drains and of clk run
+set driver_gap [expr {$centre_half + 0.6 + $trunk_clearance + 0.8}]
+set total [expr {[tcl::mathop::+ {*}$widths] + $segment_gap * [llength $widths]}]
+set left_width 0.0
+foreach width $widths {
+    if {abs($total - 2.0 * ($left_width + $width + $segment_gap)) > abs($total - 2.0 * $left_width)} {break}
+    set left_width [expr {$left_width + $width + $segment_gap}]
 }
-add_level n $down_segments
-add_level p $up_segments
+set x [expr {-$driver_gap - $left_width + $segment_gap}]
+foreach bit $bits bit_items $driver_items width $widths {
+    if {$x > -$driver_gap && $x < $driver_gap} {set x $driver_gap}
+    foreach kind {n p} {dict lappend driver_segments $kind [list $bit $x [dict get $bit_items $kind]]}
+    set x [expr {$x + $width + $segment_gap}]
+}
+lappend rows [list n {vss clk} [dict get $driver_segments n]]
+lappend rows [list p {vstore clk} [dict get $driver_segments p]]
 
-# Base line pull-ups, latch pull-ups and precharge
-set sense_items [list [item [device base_sense_up sense_on vss vstore]]]
-set ref_items [list [item [device base_ref_up ref_on vss vstore]]]
-set latch_items {}
-foreach {kind drain gate} {reset_ds ds clk reset_outp outp clk latch_pp outp outn} {
-    lappend latch_items [item [device $kind $drain $gate vstore]]
+foreach name [array names device] {
+    if {![info exists used($name)]} {error "no place for $name"}
 }
-foreach {kind drain gate} {latch_pn outn outp reset_outn outn clk reset_dr dr clk} {
-    lappend latch_items [item [mirror [device $kind $drain $gate vstore]]]
-}
-set latch_start [expr {-([segment_width $latch_items] - 0.62) / 2.0}]
-add_level p [list \
-    [segment sense_up 0 $sense_items [expr {$latch_start - 2.4 - [segment_width $sense_items]}]] \
-    [segment latch_up 0 $latch_items $latch_start] \
-    [segment ref_up 0 $ref_items [expr {$latch_start + [segment_width $latch_items] + 2.4}]]]
 
-# Place every level, piece by piece
+# Terminals of a placed piece: mode, x, net and the y range of its contact
+proc terminals {x base piece} {
+    global pad
+    lassign $piece type finger length count drain gate source flip
+    set kind [expr {$type eq "pfet" ? "p" : "n"}]
+    lassign $pad($kind) pad_low pad_high
+    set width [piece_width $piece]
+    set pitch [pitch $piece]
+    set result {}
+    for {set contact 0} {$contact <= $count} {incr contact} {
+        set offset [expr {0.145 + $contact * $pitch}]
+        lappend result [list sd [expr {$flip ? $x + $width - $offset : $x + $offset}] [expr {$contact % 2 ? $source : $drain}] $base]
+    }
+    if {$type eq "dummy"} {return $result}
+    set bottom {}
+    set top {}
+    for {set index 0} {$index < $count} {incr index} {
+        set offset [expr {0.145 + ($index + 0.5) * $pitch}]
+        set gx [expr {$flip ? $x + $width - $offset : $x + $offset}]
+        if {![short $piece]} {
+            lappend result [list over $gx $gate [expr {$base - $pad_low}]]
+        } elseif {[alternating $piece] && $index % 2} {
+            lappend top $gx
+        } else {
+            lappend bottom $gx
+        }
+    }
+    if {[short $piece]} {
+        set riser [expr {[riser_side $piece] > 0 ? $x + $width + 0.30 : $x - 0.30}]
+        lappend result [list riser $riser $gate $bottom $top]
+    }
+    return $result
+}
+
+# Place the rows from the bottom up, and give every net of a segment a track
 drc off
 snap internal
 cellname rename (UNNAMED) haztrip_comparator
 load haztrip_comparator
-box values 0 0 0 0
-
-set segment_data {}
-set instance_count 0
-set level_base 0.0
+set placed_rows {}
+set base 0.0
 set previous_kind ""
 set block_left 1e9
 set block_right -1e9
-set array_width 0.0
-foreach level $levels {
-    lassign $level kind segments
+foreach row $rows {
+    lassign $row kind full segments
     if {$previous_kind ne ""} {
-        set level_base [expr {$level_base - [lindex $tap($kind) 0]}]
-        if {$previous_kind ne $kind} {
-            set level_base [expr {$level_base + $well_gap}]
-        }
+        set base [expr {$base - [lindex $tap($kind) 0] + ($previous_kind ne $kind ? $well_gap : 0.0)}]
     }
-
-    # lay pieces out along x
-    set cursor 0.0
-    set placed_segments {}
-    foreach seg $segments {
-        lassign $seg name full items fixed
-        if {$fixed ne ""} {set cursor $fixed}
-        set start $cursor
-        lassign [lay_out $items $cursor] pieces cursor
-        lappend placed_segments [list $name $full $start [expr {$cursor - 0.42}] $pieces]
-        set cursor [expr {$cursor + 2.4}]
-    }
-
-    # centre array rows, left-align the rest
-    set span [expr {$cursor - 2.4}]
-    if {[llength $segments] == 1} {
-        set shift [expr {-($span - 0.62) / 2.0}]
-    } else {
-        set shift 0.0
-    }
-
-    # collect terminals and stripes
     set height 0.0
-    set level_segments {}
-    foreach seg $placed_segments {
-        lassign $seg name full start stop pieces
-        set terminals {}
-        set nets {}
-        set local_level 0
-        foreach entry $pieces {
-            lassign $entry x piece
-            set x [expr {$x + $shift}]
-            lassign $piece type finger length count drain gate source flip
-            set flip [expr {$flip eq "1"}]
-            set height [expr {max($height, $finger)}]
-            set pitch [expr {$length + 0.29}]
-            for {set contact 0} {$contact <= $count} {incr contact} {
-                set net [expr {$contact % 2 == 0 ? $drain : $source}]
-                set place [expr {$flip ? $count - $contact : $contact}]
-                lappend terminals [list sd [expr {$x + 0.145 + $place * $pitch}] $net $type $piece]
-            }
-            for {set finger_index 0} {$finger_index < $count} {incr finger_index} {
-                set gx [expr {$x + 0.29 + $length / 2.0 + $finger_index * $pitch}]
-                if {$type eq "dummy"} {
-                    lappend terminals [list dummy $gx vss $type $piece $x]
-                } elseif {$gate eq "vss" && $type ne "pfet"} {
-                    lappend terminals [list down $gx vss $type $piece]
-                } elseif {$length >= 1.0} {
-                    lappend terminals [list over $gx $gate $type $piece]
-                } else {
-                    set riser [expr {$flip ? $x - 0.30 : $x + [piece_width $piece] + 0.30}]
-                    lappend terminals [list jog $gx $gate $type $piece $riser]
-                }
-            }
-        }
-        if {$kind eq "p"} {
-            lappend terminals [list tap [expr {$start + $shift - 0.6}] vstore pfet {}]
-        }
-        foreach terminal $terminals {
-            lassign $terminal mode x net type
-            if {$mode in {dummy down}} {continue}
-            if {$type eq "dummy" && $mode eq "sd"} {continue}
-            if {[string index $net 0] eq "@" || $net eq "sense_dummy"} {
-                set local_level 1
-                continue
-            }
-            if {$net ni $nets} {lappend nets $net}
-        }
-        set stripes [dict create]
-        set index $local_level
-        set template {}
-        if {[info exists stripe_order($name)]} {set template $stripe_order($name)}
-        set others {}
-        foreach net [lsort $nets] {
-            if {$net ni $template} {lappend others $net}
-        }
-        foreach net [concat $others $template] {
-            if {$net ne "-" && $net ni $nets} {continue}
-            if {$net ne "-"} {dict set stripes $net $index}
+    set placed_segments {}
+    foreach segment $segments {
+        lassign $segment name start segment_items
+        lassign [lay_out $segment_items $start] pieces end
+        set tracks [dict create]
+        set index 0
+        foreach net $full {
+            if {$net ne "-"} {dict set tracks $net $index}
             incr index
         }
-        set height [expr {max($height, $stripe_first + $stripe_pitch * ($index - 1) + 0.16)}]
-        if {$name eq "array"} {
-            if {$height > $array_height + 1e-6} {error "array row needs [format %.2f $height] um"}
-            set height $array_height
+        set order [expr {[info exists segment_order($name)] ? $segment_order($name) : {}}]
+        # source and drain nets of the narrowest alternating fingers take the lowest tracks
+        set limits [dict create]
+        foreach entry $pieces {
+            lassign $entry x piece
+            if {[lindex $piece 0] eq "dummy"} {continue}
+            set limit [expr {[alternating $piece] ? [lindex $piece 1] : 1e9}]
+            foreach terminal [terminals $x $base $piece] {
+                lassign $terminal mode tx net
+                if {$mode ne "sd"} {continue}
+                if {[string index $net 0] eq "@"} {set net @}
+                dict set limits $net [expr {[dict exists $limits $net] ? min($limit, [dict get $limits $net]) : $limit}]
+            }
         }
-        set left_edge [expr {$start + $shift - 1.0}]
-        set right_edge [expr {$stop + $shift}]
-        set block_left [expr {min($block_left, $left_edge)}]
-        set block_right [expr {max($block_right, $right_edge)}]
-        lappend level_segments [list $name $full $left_edge $right_edge $pieces $shift $terminals $stripes]
-    }
-    lappend segment_data [list $kind $level_base $height $level_segments]
-    set level_base [expr {$level_base + $height + $level_gap}]
-    set previous_kind $kind
-}
-set block_top [expr {$level_base - $level_gap}]
-
-# Place the generator cells
-foreach level $segment_data {
-    lassign $level kind base height segments
-    foreach seg $segments {
-        lassign $seg name full left right pieces shift
+        set found [dict keys [lsort -real -stride 2 -index 1 $limits]]
+        foreach entry $pieces {
+            lassign $entry x piece
+            set gate [lindex $piece 5]
+            if {$gate ni $found && !($gate eq "vss" && $kind eq "n")} {lappend found $gate}
+        }
+        # segment nets fill the tracks that the full nets leave free
+        set free [lmap net $full {expr {$net eq "-" ? [lsearch -all $full -] : [continue]}}]
+        set free [lsort -unique -integer [concat {*}$free]]
+        foreach net [concat $order $found] {
+            if {$net ne "-" && ($net ni $found || [dict exists $tracks $net])} {continue}
+            if {[llength $free]} {
+                set free [lassign $free track]
+            } else {
+                set track $index
+                incr index
+            }
+            if {$net ne "-"} {dict set tracks $net $track}
+        }
         foreach entry $pieces {
             lassign $entry x piece
             lassign $piece type finger length count
-            set x [expr {$x + $shift}]
-            set options [list w $finger l $length nf $count guard 0 topc 0 botc 1]
-            set below [expr {$type eq "pfet" ? 0.50 : 0.44}]
+            set top_pad [expr {[alternating $piece] ? [lindex $pad([expr {$type eq "pfet" ? "p" : "n"}]) 0] : 0.0}]
+            set height [expr {max($height, $finger + $top_pad)}]
+        }
+        set height [expr {max($height, $stripe_first + $stripe_pitch * ($index - 1) + 0.16)}]
+        if {$name eq "array" && $index > $array_tracks} {error "array row needs $index tracks: $tracks"}
+        set block_left [expr {min($block_left, $start - ($kind eq "p" ? $segment_gap : 1.0))}]
+        set block_right [expr {max($block_right, $end + 1.0)}]
+        lappend placed_segments [list $name $start $end $pieces $tracks]
+    }
+    lappend placed_rows [list $kind $base $height $full $placed_segments]
+    puts [format "comparator: row at %.2f um, %.2f um high, %d segments" $base $height [llength $placed_segments]]
+    set base [expr {$base + $height + $level_gap}]
+    set previous_kind $kind
+}
+set block_top [expr {$base - $level_gap}]
+set ring_left [expr {$block_left - $ring_margin}]
+set ring_right [expr {$block_right + $ring_margin}]
+set first_kind [lindex $placed_rows 0 0]
+set ring_bottom [expr {[lindex $tap($first_kind) 0] - ($first_kind eq "p" ? 0.4 : 0.0) - $ring_margin}]
+set ring_top [expr {$block_top + ($previous_kind eq "p" ? 0.4 : 0.0) + $ring_margin}]
+
+# Draw the generator cells
+set instance_count 0
+foreach row $placed_rows {
+    lassign $row kind base height full segments
+    foreach segment $segments {
+        foreach entry [lindex $segment 3] {
+            lassign $entry x piece
+            lassign $piece type finger length count
+            set generator sky130::sky130_fd_pr__[dict get {nfet nfet_01v8 lvt nfet_01v8_lvt pfet pfet_01v8 dummy nfet_01v8_lvt} $type]
+            set options [list w $finger l $length nf $count guard 0 topc [expr {$type eq "dummy"}] botc [expr {$type ne "dummy"}]]
+            # keep metal1 off the internal contacts but for one via at their foot
+            lassign $piece - - - - drain - source
+            if {[string index $source 0] eq "@"} {lappend options viasrc +1}
+            if {[string index $drain 0] eq "@"} {lappend options viadrn +1}
             set aside [expr {$type eq "pfet" ? 0.18 : 0.0}]
-            set generator sky130::sky130_fd_pr__nfet_01v8
-            if {$type eq "lvt"} {set generator sky130::sky130_fd_pr__nfet_01v8_lvt}
-            if {$type eq "pfet"} {set generator sky130::sky130_fd_pr__pfet_01v8}
-            if {$type eq "dummy"} {
-                set generator sky130::sky130_fd_pr__nfet_01v8_lvt
-                set options [list w $finger l $length nf $count guard 0 topc 1 botc 0]
-                set below 0.13
-            }
             incr instance_count
-            box values [iu [expr {$x - $aside}]] [iu [expr {$base - $below}]] [iu [expr {$x - $aside}]] [iu [expr {$base - $below}]]
+            box values [iu [expr {$x - $aside}]] [iu [expr {$base - $below($type)}]] [iu [expr {$x - $aside}]] [iu [expr {$base - $below($type)}]]
             magic::gencell $generator device$instance_count {*}$options
-            if {[lindex $piece 7] eq "1"} {
+            if {[lindex $piece 7]} {
                 select cell device$instance_count
                 sideways
             }
@@ -586,39 +580,46 @@ foreach level $segment_data {
 }
 select clear
 
-# Stripes and device connections
-set stripe_spans [dict create]
-proc stripe_y {base index} {
-    global stripe_first stripe_pitch
-    return [expr {$base + $stripe_first + $stripe_pitch * $index}]
-}
-
-proc add_span {key x} {
-    global stripe_spans
-    if {[dict exists $stripe_spans $key]} {
-        lassign [dict get $stripe_spans $key] low high
-        dict set stripe_spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+# Wire every terminal up to its track on metal1, and note the stripe reach
+set spans [dict create]
+set stripes [dict create]
+proc reach {key x} {
+    global spans
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] low high
+        dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     } else {
-        dict set stripe_spans $key [list $x $x]
+        dict set spans $key [list $x $x]
     }
 }
+proc track_y {base index} {
+    global stripe_first stripe_pitch
+    expr {$base + $stripe_first + $stripe_pitch * $index}
+}
 
-set level_index 0
-foreach level $segment_data {
-    lassign $level kind base height segments
+# Join input and switch of single-finger units on metal1, with no stripe,
+# because wiring on the internal nodes of off units bends the trip curve.
+set bars {}
+foreach unit $units {
+    lassign [unit_pieces $unit] input switch
+    if {[lindex $input 3] == 1 && [lindex $switch 3] == 1} {lappend bars @[lindex $unit 0]}
+}
+
+set row_index 0
+foreach row $placed_rows {
+    lassign $row kind base height full segments
+    lassign $pad($kind) pad_low pad_high
+    set tap_y [expr {$base + [tcl::mathop::+ {*}$tap($kind)] / 2.0}]
     set segment_index 0
-    foreach seg $segments {
-        lassign $seg name full left right pieces shift terminals stripes
-        lassign $tap($kind) tap_low tap_high
-        set tap_y [expr {$base + ($tap_low + $tap_high) / 2.0}]
-        foreach terminal $terminals {
-            lassign $terminal mode x net type piece extra
-            set pad [expr {$base - ($type eq "pfet" ? 0.32 : 0.275)}]
-            if {$mode eq "dummy"} {
+    foreach segment $segments {
+        lassign $segment name start end pieces tracks
+        foreach entry $pieces {
+            lassign $entry x piece
+            lassign $piece type finger length count
+            if {$type eq "dummy"} {
                 # tie the whole dummy to the tap below
-                lassign $piece type finger length count
-                set x0 [expr {$extra + 0.145 - 0.13}]
-                set x1 [expr {$extra + [piece_width $piece] - 0.145 + 0.13}]
+                set x0 [expr {$x + 0.015}]
+                set x1 [expr {$x + [piece_width $piece] - 0.015}]
                 rect metal1 $x0 $base $x1 [expr {$base + $finger + 0.39}]
                 foreach cx [list [expr {$x0 + 0.13}] [expr {$x1 - 0.13}]] {
                     rect metal1 [expr {$cx - 0.13}] [expr {$tap_y - 0.145}] [expr {$cx + 0.13}] $base
@@ -626,288 +627,209 @@ foreach level $segment_data {
                 }
                 continue
             }
-            if {$type eq "dummy"} {continue}
-            if {$mode eq "down"} {
-                rect metal1 [expr {$x - 0.13}] [expr {$tap_y - 0.145}] [expr {$x + 0.13}] [expr {$pad + 0.115}]
-                mcon_at $x $tap_y
-                continue
+            foreach terminal [terminals $x $base $piece] {
+                lassign $terminal mode tx net low
+                if {$net eq "vss" && $kind eq "n" && $mode ne "sd" && ![dict exists $tracks vss]} {
+                    set track -1
+                    set y $tap_y
+                } else {
+                    set track [dict get $tracks [expr {[string index $net 0] eq "@" ? "@" : $net}]]
+                    set y [track_y $base $track]
+                }
+                set key [expr {$net in $full ? "$row_index/-/$net" : "$row_index/$segment_index/$net"}]
+                switch $mode {
+                    sd - over {
+                        if {$mode eq "sd" && [alternating $piece] && $y + 0.16 > $base + $finger + 0.02} {
+                            error "track of $net above the fingers in $name"
+                        }
+                        rect metal1 [expr {$tx - 0.13}] [expr {min($low, $y - 0.16)}] [expr {$tx + 0.13}] [expr {max($low + 0.23, $y + 0.16)}]
+                    }
+                    riser {
+                        lassign $terminal - - - bottom top
+                        set ends [concat $bottom $tx]
+                        rect metal1 [expr {[tcl::mathfunc::min {*}$ends] - 0.145}] [expr {$base - $pad_low}] \
+                            [expr {[tcl::mathfunc::max {*}$ends] + 0.145}] [expr {$base - $pad_high}]
+                        set riser_top [expr {max($y + 0.16, $base - $pad_high)}]
+                        if {[llength $top]} {
+                            set ends [concat $top $tx]
+                            set top_low [expr {$base + $finger + $pad_high}]
+                            rect metal1 [expr {[tcl::mathfunc::min {*}$ends] - 0.145}] $top_low \
+                                [expr {[tcl::mathfunc::max {*}$ends] + 0.145}] [expr {$base + $finger + $pad_low}]
+                            set riser_top [expr {max($riser_top, $base + $finger + $pad_low)}]
+                        }
+                        rect metal1 [expr {$tx - 0.13}] [expr {min($y - 0.16, $base - $pad_low)}] [expr {$tx + 0.13}] $riser_top
+                    }
+                }
+                if {$track < 0} {
+                    mcon_at $tx $tap_y
+                } elseif {$net in $bars} {
+                    reach $key $tx
+                    dict set stripes $key [list $y $start $end]
+                } else {
+                    via1_at $tx $y
+                    reach $key $tx
+                    dict set stripes $key [expr {$name eq "array" ? [list $y -1e9 1e9] : [list $y $start $end]}]
+                }
             }
-            if {[string index $net 0] eq "@" || $net eq "sense_dummy"} {
-                set index 0
-                set key "$level_index/$segment_index/$net"
-            } else {
-                set index [dict get $stripes $net]
-                set key "$level_index/$segment_index/$net"
-            }
-            set y [stripe_y $base $index]
-            switch $mode {
-                sd {
-                    rect metal1 [expr {$x - 0.13}] $base [expr {$x + 0.13}] [expr {$y + 0.16}]
-                    via1_at $x $y
-                    add_span $key $x
-                }
-                over {
-                    rect metal1 [expr {$x - 0.13}] [expr {$pad - 0.115}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-                    via1_at $x $y
-                    add_span $key $x
-                }
-                jog {
-                    set riser $extra
-                    rect metal1 [expr {min($x - 0.145, $riser - 0.13)}] [expr {$pad - 0.115}] [expr {max($x + 0.145, $riser + 0.13)}] [expr {$pad + 0.115}]
-                    rect metal1 [expr {$riser - 0.13}] [expr {$pad - 0.115}] [expr {$riser + 0.13}] [expr {$y + 0.16}]
-                    via1_at $riser $y
-                    add_span $key $riser
-                }
-                tap {
-                    rect metal1 [expr {$x - 0.13}] [expr {$tap_y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-                    mcon_at $x $tap_y
-                    via1_at $x $y
-                    add_span $key $x
-                }
-            }
+        }
+        # tie the n-tap under every segment of a p row to vstore
+        if {$kind eq "p"} {
+            set tx [expr {$start - $segment_gap / 2.0}]
+            set y [track_y $base [dict get $tracks vstore]]
+            rect metal1 [expr {$tx - 0.13}] [expr {$tap_y - 0.145}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
+            mcon_at $tx $tap_y
+            via1_at $tx $y
+            reach "$row_index/-/vstore" $tx
         }
         incr segment_index
     }
-    incr level_index
+    foreach net [lsearch -all -inline -not $full -] {
+        set y [track_y $base [lsearch $full $net]]
+        dict set stripes "$row_index/-/$net" [list $y -1e9 1e9]
+        if {$net eq "vss"} {reach "$row_index/-/vss" 0.0}
+    }
+    incr row_index
 }
 
-# Ring position
-set ring_left [expr {$block_left - $ring_margin}]
-set ring_right [expr {$block_right + $ring_margin}]
-set ring_bottom [expr {[lindex $tap(n) 0] - $ring_margin}]
-set ring_top [expr {$block_top + $ring_margin}]
-
-# Trunks: every net on more than one segment gets vertical metal3
-set trunk_requests {}
-set net_segments [dict create]
-set level_index 0
-foreach level $segment_data {
-    lassign $level kind base height segments
-    set segment_index 0
-    foreach seg $segments {
-        lassign $seg name full left right pieces shift terminals stripes
-        dict for {net index} $stripes {
-            dict lappend net_segments $net [list $level_index $segment_index $full $left $right [stripe_y $base $index] $segment_index]
-        }
-        incr segment_index
+# Trunks on metal3. The drains, the latch outputs, clk, the common source and
+# the input gates sit at mirrored places by the centre, the outputs two trunks
+# each, one on either side of the latch. Switching nets keep their distance
+# from the drains, the outputs and clk.
+set side [expr {$centre_half + 0.6}]
+set sensitive {ds dr outp outn clk}
+set quiet {veh vstore sense_on ref_on cs}
+array set trunk_at [list ds [expr {-$side}] dr $side clk 0.0 \
+    veh [list [expr {1.5 - $side}] [expr {$side - 1.5}]] vstore [list [expr {-$side - 1.0}] [expr {$side + 1.0}]] \
+    outp [list [expr {-$side - 2.0}] [expr {$side + 2.7}]] \
+    outn [list [expr {$side + 2.0}] [expr {-$side - 2.7}]] \
+    cs [list -$trunk_pitch $trunk_pitch]]
+set trunks {}
+proc connect {net x} {
+    global stripes
+    set members {}
+    dict for {key stripe} $stripes {
+        lassign [split $key /] row segment stripe_net
+        lassign $stripe y low high
+        if {$stripe_net eq $net && $x > $low + 0.4 && $x < $high - 0.4} {lappend members $key}
     }
-    incr level_index
+    return $members
+}
+proc stripe_ys {members} {lmap key $members {lindex [dict get $::stripes $key] 0}}
+proc clear {net x members} {
+    global trunks trunk_pitch trunk_clearance sensitive quiet
+    set ys [stripe_ys $members]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    foreach trunk $trunks {
+        lassign $trunk other_net other other_low other_high
+        set distance $trunk_pitch
+        if {($net in $sensitive) != ($other_net in $sensitive) && $net ni $quiet && $other_net ni $quiet} {
+            set distance $trunk_clearance
+        }
+        if {$other_low < $high + 1.0 && $other_high > $low - 1.0 && abs($other - $x) < $distance - 1e-6} {return 0}
+    }
+    return 1
+}
+proc add_trunk {net x members} {
+    global trunks
+    set ys [stripe_ys $members]
+    lappend trunks [list $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $members]
+    foreach key $members {reach $key $x}
+}
+foreach net [array names trunk_at] {
+    foreach x $trunk_at($net) {
+        set members [connect $net $x]
+        if {![clear $net $x $members]} {error "the $net trunk at $x meets another"}
+        add_trunk $net $x $members
+    }
 }
 
-dict for {net entries} $net_segments {
-    set full_entries {}
-    set other_entries {}
-    foreach entry $entries {
-        lassign $entry level_index segment_index full
-        if {$net eq "vss" && ($full || $segment_index == 0)} {
-            # these reach the ring directly
-            add_span "$level_index/$segment_index/vss" $ring_left
-            if {$full} {lappend full_entries $entry}
-            continue
-        }
-        if {$full} {lappend full_entries $entry} else {lappend other_entries $entry}
+# Other nets on more than one row, or ports, get one trunk each, placed on the
+# nearest free track from the middle of the segments they must reach, the
+# narrowest reach first
+set ports {vstore vss veh clk code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 outp outn}
+set nets [lsort -unique [lmap key [dict keys $stripes] {lindex [split $key /] 2}]]
+set requests {}
+foreach net $nets {
+    if {[info exists trunk_at($net)] || $net eq "vss" || [string index $net 0] eq "@"} {continue}
+    set keys [dict keys $stripes "*/$net"]
+    if {[llength $keys] < 2 && $net ni $ports} {continue}
+    set low $block_left
+    set high $block_right
+    foreach key $keys {
+        lassign [dict get $stripes $key] y start end
+        set low [expr {max($low, $start + 0.5)}]
+        set high [expr {min($high, $end - 0.5)}]
     }
+    lappend requests [list [expr {$high - $low}] $net $low $high $keys]
+}
+foreach request [lsort -real -index 0 $requests] {
+    lassign $request - net low high keys
+    set middle_x [expr {round(($low + $high) / 2.0 / 0.05) * 0.05}]
+    set chosen ""
+    for {set step 0} {$chosen eq "" && $step < 400} {incr step} {
+        set x [expr {$middle_x + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $trunk_pitch}]
+        if {$x >= $low && $x <= $high && [clear $net $x $keys]} {set chosen $x}
+    }
+    if {$chosen eq ""} {error "no room for the $net trunk in $low to $high: [lsearch -all -inline -index 0 -not $trunks @]"}
+    add_trunk $net $chosen [connect $net $chosen]
+}
+set joined [concat {*}[lmap trunk $trunks {lindex $trunk 4}]]
+foreach key [dict keys $stripes] {
+    set net [lindex [split $key /] 2]
+    if {$net eq "vss" || [string index $net 0] eq "@" || $key in $joined} {continue}
+    if {[llength [dict keys $stripes "*/$net"]] > 1 || $net in $ports} {error "the $net stripe $key reaches no trunk"}
+}
+
+# Match the drain and input gate stripes of every array row about the centre
+dict for {key span} $spans {
+    lassign [split $key /] row segment net
+    if {[lindex $placed_rows $row 4 0 0] ne "array" || $net ni {ds dr veh vstore}} {continue}
+    set partner "$row/$segment/[dict get {ds dr dr ds veh vstore vstore veh} $net]"
+    set extent [tcl::mathfunc::max {*}[lmap x [concat $span [dict get $spans $partner]] {expr {abs($x)}}]]
+    dict set spans $key [list [expr {-$extent}] $extent]
+}
+
+# Draw stripes on metal2, and vss on to the ring
+dict for {key span} $spans {
+    lassign [split $key /] row segment net
+    lassign [dict get $stripes $key] y
+    lassign $span low high
     if {$net eq "vss"} {
-        if {[llength $other_entries] == 0} {continue}
-    } elseif {[llength $other_entries] == 0 && [llength $full_entries] < 2} {
+        set low $ring_left
+        set high $ring_right
+        via1_at $ring_left $y
+        via1_at $ring_right $y
+    }
+    if {$net in $bars} {
+        rect metal1 [expr {$low - 0.13}] [expr {$y - 0.16}] [expr {$high + 0.13}] [expr {$y + 0.16}]
         continue
     }
-
-    # group the narrow segments that share an x range
-    set groups {}
-    foreach entry [lsort -real -index 3 $other_entries] {
-        lassign $entry level_index segment_index full left right
-        set joined 0
-        for {set g 0} {$g < [llength $groups]} {incr g} {
-            lassign [lindex $groups $g] low high members
-            if {$left < $high - 1.0 && $right > $low + 1.0} {
-                lset groups $g [list [expr {max($low, $left)}] [expr {min($high, $right)}] [concat $members [list $entry]]]
-                set joined 1
-                break
-            }
-        }
-        if {!$joined} {lappend groups [list $left $right [list $entry]]}
-    }
-    if {[llength $groups] == 0} {
-        set groups [list [list $block_left $block_right {}]]
-    }
-    if {[llength $full_entries] == 0 && [llength $groups] > 1} {
-        error "net $net has segments that no trunk can join"
-    }
-    foreach group $groups {
-        lassign $group low high members
-        set members [concat $members $full_entries]
-        set ys {}
-        set xs {}
-        foreach member $members {
-            lassign $member level_index segment_index full left right y
-            lappend ys $y
-            set key "$level_index/$segment_index/$net"
-            if {[dict exists $stripe_spans $key]} {
-                lassign [dict get $stripe_spans $key] a b
-                lappend xs [expr {($a + $b) / 2.0}]
-            }
-        }
-        set pref [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        if {[info exists trunk_place($net)]} {set pref $trunk_place($net)}
-        lappend trunk_requests [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] \
-            [expr {$low + 0.4}] [expr {$high - 0.4}] $pref $members]
-    }
-}
-
-# Legalise trunk positions, the placed nets first, then the narrowest ranges
-set ranked {}
-foreach request $trunk_requests {
-    lassign $request net low_y high_y low_x high_x
-    set rank [expr {[info exists trunk_place($net)] ? -1.0 : $high_x - $low_x}]
-    lappend ranked [list $rank $request]
-}
-set trunks {}
-foreach entry [lsort -real -index 0 $ranked] {
-    lassign [lindex $entry 1] net low_y high_y low_x high_x pref members
-    if {[info exists trunk_place($net)] && ($pref < $low_x || $pref > $high_x)} {
-        error "the $net trunk can't sit at $pref um"
-    }
-    set pref [expr {min(max($pref, $low_x), $high_x)}]
-    set chosen ""
-    for {set step 0} {$step < 4000 && $chosen eq ""} {incr step} {
-        foreach sign {1 -1} {
-            set x [expr {round(($pref + $sign * $step * 0.05) * 200.0) / 200.0}]
-            if {$x < $low_x || $x > $high_x} {continue}
-            set clear 1
-            foreach trunk $trunks {
-                lassign $trunk other_net other_x other_low other_high
-                if {$other_low > $high_y + 1.0 || $other_high < $low_y - 1.0} {continue}
-                set distance $trunk_pitch
-                if {($net in $sensitive) != ($other_net in $sensitive)} {
-                    set distance $trunk_clearance
-                }
-                if {abs($other_x - $x) < $distance} {set clear 0; break}
-            }
-            if {$clear} {set chosen $x; break}
-        }
-    }
-    if {$chosen eq ""} {error "no room for the $net trunk"}
-    lappend trunks [list $net $chosen $low_y $high_y $members]
-    foreach member $members {
-        lassign $member level_index segment_index
-        add_span "$level_index/$segment_index/$net" $chosen
-    }
-}
-
-# Guard the latch output trunks on both sides with vss on metal3, tied to the
-# bottom vss stripe
-set guard_y [stripe_y [lindex $segment_data 0 1] [dict get [lindex $segment_data 0 3 0 7] vss]]
-set guard_top 0.0
-foreach trunk $trunks {
-    lassign $trunk net x low_y high_y
-    if {$net in {outp outn}} {set guard_top [expr {max($guard_top, $high_y)}]}
-}
-foreach x $guard_place {
-    add_span "0/0/vss" $x
-}
-
-# Match the stripe reach of the drains and of the input gates in every array
-# row. The many small reference units load dr with more wiring than the sense
-# units load ds, so ds runs on to the row ends.
-set level_index 0
-foreach level $segment_data {
-    lassign $level kind base height segments
-    lassign [lindex $segments 0] name full left right
-    if {$name eq "array"} {
-        foreach pair {{ds dr} {veh vstore}} {
-            set reach 0.0
-            foreach net $pair {
-                lassign [dict get $stripe_spans "$level_index/0/$net"] low high
-                set reach [expr {max($reach, -$low, $high)}]
-            }
-            foreach net $pair {
-                dict set stripe_spans "$level_index/0/$net" [list [expr {-$reach}] $reach]
-            }
-        }
-        set reach [expr {min(-$left, $right) - 0.6}]
-        dict set stripe_spans "$level_index/0/ds" [list [expr {-$reach}] $reach]
-    }
-    incr level_index
-}
-
-# Mirror the reach of the bottom common source stripe, which lies beside ds
-lassign [dict get $stripe_spans "0/0/cs"] low high
-set reach [expr {max(-$low, $high)}]
-dict set stripe_spans "0/0/cs" [list [expr {-$reach}] $reach]
-
-# Run the bottom ds stripe out to a plate over vss metal1 on either side, for
-# the rest of the wiring that the reference units add to dr
-lassign [lindex $segment_data 0] kind base height segments
-lassign [lindex $segments 0] name full left right
-set plate_inner [expr {max(-$left, $right) + 1.0}]
-set plate_outer [expr {$plate_inner + $plate_length}]
-add_span "0/0/ds" [expr {-$plate_outer}]
-add_span "0/0/ds" $plate_outer
-foreach side {-1 1} {
-    set x1 [expr {$side * $plate_inner}]
-    set x2 [expr {$side * $plate_outer}]
-    rect metal2 [expr {min($x1, $x2)}] [expr {$base + 1.1}] [expr {max($x1, $x2)}] [expr {$base + $height - 0.4}]
-    set x1 [expr {$side * ($plate_inner - 0.5)}]
-    set x2 [expr {$side > 0 ? $ring_right : $ring_left}]
-    rect metal1 [expr {min($x1, $x2)}] [expr {$base + 0.95}] [expr {max($x1, $x2)}] [expr {$base + $height - 0.2}]
-}
-
-# Draw stripes on metal2
-dict for {key span} $stripe_spans {
-    lassign [split $key /] level_index segment_index net
-    lassign [lindex $segment_data $level_index] kind base height segments
-    set stripes [lindex $segments $segment_index 7]
-    if {[string index $net 0] eq "@" || $net eq "sense_dummy"} {
-        set index 0
-    } else {
-        set index [dict get $stripes $net]
-    }
-    set y [stripe_y $base $index]
-    lassign $span low high
     rect metal2 [expr {$low - 0.2}] [expr {$y - 0.13}] [expr {$high + 0.2}] [expr {$y + 0.13}]
-    if {$net eq "vss" && $low <= $ring_left} {
-        via1_at $ring_left $y
-    }
 }
 
-# Draw trunks on metal3
-foreach x $guard_place {
-    rect metal3 [expr {$x - 0.17}] [expr {$guard_y - 0.17}] [expr {$x + 0.17}] [expr {$guard_top + 0.17}]
-    via2_at $x $guard_y
-}
-set trunk_of [dict create]
 foreach trunk $trunks {
-    lassign $trunk net x low_y high_y members
-    rect metal3 [expr {$x - 0.17}] [expr {$low_y - 0.17}] [expr {$x + 0.17}] [expr {$high_y + 0.17}]
-    foreach member $members {
-        via2_at $x [lindex $member 5]
-    }
-    if {![dict exists $trunk_of $net]} {dict set trunk_of $net [list $x $low_y $high_y]}
+    lassign $trunk net x low high members
+    rect metal3 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+    foreach y [stripe_ys $members] {via2_at $x $y}
 }
 
-# Stubs on metal2 off the latch output trunks, out through the gap between the
-# line drivers, take up the last tenths of a femtofarad between outp and outn
-foreach level $segment_data {
-    lassign $level kind base height segments
-    if {$kind eq "n" && [lindex $segments 0 0] eq "code_0_1"} {
-        set stub_y [expr {$base + $height / 2.0}]
-    }
-}
-foreach {net side} {outp -1 outn 1} {
-    if {$output_stub($net) <= 0.0} {continue}
-    set x [lindex [dict get $trunk_of $net] 0]
-    set end [expr {$x + $side * $output_stub($net)}]
-    rect metal2 [expr {min($x, $end)}] [expr {$stub_y - 0.13}] [expr {max($x, $end)}] [expr {$stub_y + 0.13}]
-    via2_at $x $stub_y
+# Join the two trunks of each latch output on metal4 between the bottom rows,
+# where the metal3 below is the same on both sides
+set strap_y [expr {([lindex $placed_rows 0 1] + [lindex $placed_rows 0 2] + [lindex $placed_rows 1 1] - 1.01) / 2.0}]
+foreach net {outp outn} offset {-0.4 0.4} {
+    lassign $trunk_at($net) x1 x2
+    rect metal4 [expr {$x1 - 0.2}] [expr {$strap_y + $offset - 0.2}] [expr {$x2 + 0.2}] [expr {$strap_y + $offset + 0.2}]
+    via3_at $x1 [expr {$strap_y + $offset}]
+    via3_at $x2 [expr {$strap_y + $offset}]
 }
 
-# Taps under every level, and wells over the p levels
-foreach level $segment_data {
-    lassign $level kind base height segments
-    set first [lindex $segments 0 2]
-    set last [lindex $segments end 3]
+# Taps under every row, and wells over the p rows
+foreach row $placed_rows {
+    lassign $row kind base height full segments
     lassign $tap($kind) tap_bottom tap_top
+    set first [expr {[lindex $segments 0 1] - $segment_gap / 2.0 - 0.3}]
+    set last [expr {[lindex $segments end 2] + 0.6}]
     if {$kind eq "n"} {
         rect psd $ring_left [expr {$base + $tap_bottom}] $ring_right [expr {$base + $tap_top}]
         rect psc $ring_left [expr {$base + $tap_bottom + 0.12}] $ring_right [expr {$base + $tap_top - 0.12}]
@@ -921,18 +843,10 @@ foreach level $segment_data {
 }
 
 # Substrate ring on vss
-foreach {x1 y1 x2 y2} [list \
-    $ring_left $ring_bottom $ring_right $ring_bottom \
-    $ring_left $ring_top $ring_right $ring_top \
-    $ring_left $ring_bottom $ring_left $ring_top \
-    $ring_right $ring_bottom $ring_right $ring_top] {
+set sides [list $ring_left $ring_bottom $ring_right $ring_bottom  $ring_left $ring_top $ring_right $ring_top \
+    $ring_left $ring_bottom $ring_left $ring_top  $ring_right $ring_bottom $ring_right $ring_top]
+foreach {x1 y1 x2 y2} $sides {
     rect psd [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y2 + 0.205}]
-}
-foreach {x1 y1 x2 y2} [list \
-    $ring_left $ring_bottom $ring_right $ring_bottom \
-    $ring_left $ring_top $ring_right $ring_top \
-    $ring_left $ring_bottom $ring_left $ring_top \
-    $ring_right $ring_bottom $ring_right $ring_top] {
     rect psc [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
     rect locali [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
     rect metal1 [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
@@ -941,72 +855,46 @@ foreach {x1 y1 x2 y2} [list \
 
 # Label the ports
 set port_index 0
-foreach net {vstore vss veh clk code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 outp outn} {
+foreach net $ports {
     if {$net eq "vss"} {
         set x [expr {($ring_left + $ring_right) / 2.0}]
         box values [iu [expr {$x - 0.2}]] [iu [expr {$ring_bottom - 0.2}]] [iu [expr {$x + 0.2}]] [iu [expr {$ring_bottom + 0.2}]]
         label vss c metal1
-    } elseif {[dict exists $trunk_of $net]} {
-        lassign [dict get $trunk_of $net] x low_y high_y
-        box values [iu [expr {$x - 0.15}]] [iu [expr {$high_y - 0.15}]] [iu [expr {$x + 0.15}]] [iu [expr {$high_y + 0.15}]]
-        label $net c metal3
     } else {
-        error "port $net has no trunk"
+        lassign [lsearch -inline -index 0 $trunks $net] - x low high
+        box values [iu [expr {$x - 0.15}]] [iu [expr {$high - 0.15}]] [iu [expr {$x + 0.15}]] [iu [expr {$high + 0.15}]]
+        label $net c metal3
     }
-    incr port_index
-    port make $port_index
+    port make [incr port_index]
 }
 
-# Report the centroid of every group of input devices against the array centre
-set enable_of [dict create]
-set centres {}
-foreach level $segment_data {
-    lassign $level kind base height segments
-    foreach seg $segments {
-        lassign $seg name full left right pieces shift
-        if {$name ne "array"} {continue}
-        lappend centres $base
-        foreach entry $pieces {
-            lassign $entry x piece
-            lassign $piece type finger length count drain gate source
-            if {$type eq "nfet" && ([string index $drain 0] eq "@" || $drain eq "sense_dummy")} {
-                dict set enable_of $drain $gate
-            }
-        }
-    }
-}
-set centre_y [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
+# Report the gate centroid of every group against the array centre
+set array_indices [lsearch -all -index {4 0 0} $placed_rows array]
+set centre_y [expr {([lindex $placed_rows [lindex $array_indices 0] 1] + [lindex $placed_rows [lindex $array_indices end] 1]) / 2.0}]
 set moments [dict create]
-foreach level $segment_data {
-    lassign $level kind base height segments
-    foreach seg $segments {
-        lassign $seg name full left right pieces shift
-        if {$name ne "array"} {continue}
-        foreach entry $pieces {
-            lassign $entry x piece
-            lassign $piece type finger length count drain gate source
-            if {$type ne "lvt"} {continue}
-            set group "[dict get $enable_of $source] ($drain)"
-            set weight [expr {$finger * $count}]
-            set cx [expr {$x + $shift + [piece_width $piece] / 2.0}]
-            set cy [expr {$base + $finger / 2.0 - $centre_y}]
-            if {![dict exists $moments $group]} {dict set moments $group {0.0 0.0 0.0}}
-            lassign [dict get $moments $group] sum_w sum_x sum_y
-            dict set moments $group [list [expr {$sum_w + $weight}] [expr {$sum_x + $weight * $cx}] [expr {$sum_y + $weight * $cy}]]
-        }
+foreach row_index $array_indices {
+    lassign [lindex $placed_rows $row_index] kind base
+    foreach entry [lindex $placed_rows $row_index 4 0 3] {
+        lassign $entry x piece
+        lassign $piece type finger length count drain gate source flip group
+        if {$group eq ""} {continue}
+        set weight [expr {$finger * $count}]
+        lassign [expr {[dict exists $moments $group] ? [dict get $moments $group] : {0 0 0}}] sum_w sum_x sum_y
+        dict set moments $group [list [expr {$sum_w + $weight}] [expr {$sum_x + $weight * ($x + [piece_width $piece] / 2.0)}] \
+            [expr {$sum_y + $weight * ($base - $centre_y)}]]
     }
 }
-dict for {group moment} $moments {
-    lassign $moment sum_w sum_x sum_y
-    puts [format "comparator: gate centroid of %-20s %7.2f um wide, %6.2f um, %6.2f um from the array centre line" \
+foreach group [lsort [dict keys $moments]] {
+    lassign [dict get $moments $group] sum_w sum_x sum_y
+    puts [format "comparator: gate centroid of %-12s %7.2f um wide, %6.2f um, %6.2f um from the array centre" \
         $group $sum_w [expr {$sum_x / $sum_w}] [expr {$sum_y / $sum_w}]]
 }
 
 # Report and write
-set area [expr {($ring_right - $ring_left + 0.41) * ($ring_top - $ring_bottom + 0.41)}]
-puts "comparator: $instance_count generator cells, [llength $trunks] trunks"
-puts [format "comparator: %.1f um x %.1f um, area %.0f um2" \
-    [expr {$ring_right - $ring_left + 0.41}] [expr {$ring_top - $ring_bottom + 0.41}] $area]
+set width [expr {$ring_right - $ring_left + 0.41}]
+set height [expr {$ring_top - $ring_bottom + 0.41}]
+puts "comparator: [llength $array_rows] array rows, $instance_count generator cells, [llength $trunks] trunks"
+puts [format "comparator: %.1f um x %.1f um, area %.0f um2" $width $height [expr {$width * $height}]]
 select top cell
 file mkdir build/layout
 gds write build/layout/haztrip_comparator.gds

@@ -305,8 +305,75 @@ proc rate_failure {folder run} {
     return "no figures"
 }
 
-set usage "usage: tclsh records/report.tcl hysteresis|pindrivers|crossings|drift|decisionrate FOLDER"
-if {[llength $argv] != 2 || [lindex $argv 0] ni {hysteresis pindrivers crossings drift decisionrate}} {
+# Single trim: the error of a part trimmed once at 27 C and 1.8 V, at each point
+# A run that failed or printed no whole set of figures is listed as failed and
+# fails the report. Points beyond the 20 mV limit are only counted.
+proc trimonce {folder} {
+    set limit 20.0
+    set names {error_once_mv trim_word step_mean_nominal_mv step_mean_corner_mv}
+    set rows 0
+    set beyond 0
+    set failed {}
+    puts [format "%-6s %8s %8s %12s %6s %14s %14s %8s" process "V_STORE" "temp" "error (mV)" word "step 27 C (mV)" "step here (mV)" "change"]
+    foreach process {tt slow fast} {
+        foreach vdd {1.62 1.98} {
+            foreach temp {0 70} {
+                set run $process-${vdd}V-${temp}C
+                if {[catch {once_row $folder $run $names} values]} {
+                    lappend failed "$run: $values"
+                    continue
+                }
+                lassign $values error word nominal corner
+                set change [expr {100.0 * ($corner / $nominal - 1.0)}]
+                set mark [expr {$error > $limit ? "  beyond 20 mV" : ""}]
+                puts [format "%-6s %8.2f %8d %12.2f %6d %14.3f %14.3f %7.1f%%%s" $process $vdd $temp $error $word $nominal $corner $change $mark]
+                incr rows
+                incr beyond [expr {$mark ne ""}]
+            }
+        }
+    }
+    foreach line $failed {
+        puts "trimonce: $line"
+    }
+    puts "trimonce: $rows points, $beyond beyond 20 mV, [llength $failed] of 12 runs failed"
+    return [expr {[llength $failed] == 0}]
+}
+
+# Figures of one single-trim run, each checked to be a number
+proc once_row {folder run names} {
+    set log [file join $folder $run.log]
+    if {![file exists $log]} {
+        error "no run"
+    }
+    foreach entry [logs $folder trimonce] {
+        lassign $entry corner name line
+        if {$name eq $run && [string match "bench failed:*" $line]} {
+            error $line
+        }
+    }
+    if {[file exists [file join $folder $run.failed]]} {
+        error "the run failed, see $log"
+    }
+    set values [figures $folder trimonce $run]
+    set row {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "no $name"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "$name is not a number: '$value'"
+        }
+        lappend row $value
+    }
+    if {![string is integer -strict [lindex $row 1]] || !([lindex $row 2] > 0)} {
+        error "trim word '[lindex $row 1]' or mean step '[lindex $row 2]' is out of range"
+    }
+    return $row
+}
+
+set usage "usage: tclsh records/report.tcl hysteresis|pindrivers|crossings|drift|decisionrate|trimonce FOLDER"
+if {[llength $argv] != 2 || [lindex $argv 0] ni {hysteresis pindrivers crossings drift decisionrate trimonce}} {
     puts stderr $usage
     exit 2
 }

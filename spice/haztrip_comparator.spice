@@ -12,109 +12,141 @@ xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=
 xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with the unit
 .ends haztrip_comparator_partner
 
-* base unit, 8.91 units as one device
+* base unit, 8.05 units as one device
 .subckt haztrip_comparator_base d g cs en vss
-xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=8.91 l=2 as=2.584 ad=2.584 ps=18.4 pd=18.4 $ 8.91 um, so the drawn comparator keeps a 10 mV step with its wiring
-xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=17.8 l=0.15 as=5.162 ad=5.162 ps=36.18 pd=36.18 $ always on, matches the delay of the code switches
+xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=8.05 l=2 as=2.3345 ad=2.3345 ps=16.68 pd=16.68 $ 8.05 um puts the schematic step near 8.5 mV, so the drawn one lands near 10 mV
+xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=16.1 l=0.15 as=4.669 ad=4.669 ps=32.78 pd=32.78 $ always on, matches the delay of the code switches
 .ends haztrip_comparator_base
 
 * trim unit
 .subckt haztrip_comparator_trim d g cs en vss
-xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ on the reference side, wide enough for 40 mV of span either side at slow
-xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ scaled with the unit
+xinput d g s vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=2 as=0.2755 ad=0.2755 ps=2.48 pd=2.48 $ on the reference side, wide enough for 40 mV of span either side at slow
+xswitch s en cs vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38 $ scaled with the unit
 .ends haztrip_comparator_trim
 
 .subckt haztrip_comparator vstore vss veh clk code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 outp outn
 
-* Drive every switch line from V_STORE inside the block. The falling common
-* source kicks the switch gates at the clock edge, and a driver a third as wide
-* as the switches on its line makes every line sag by the same fraction,
-* whatever cell drives the pin.
+* Drive every switch line inside the block with a NAND of its bit and clk, so
+* that every unit switch is on while clk is low. The falling common source
+* kicks the switch gates at the clock edge, and a pull-up two thirds as wide as
+* the switches on its line makes every line sag by the same fraction, whatever
+* cell drives the pin. The series pull-downs are a third as wide as the
+* switches, because an off line must fall before the tail pulls the common
+* source down. Every PMOS but the always-on base pull-ups is 0.3 um long,
+* because at 0.15 um the kit PMOS leaks about 24 nA per um at ff and 70 C.
 
 * base lines, always on
-xbase_sense_up sense_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=144.4 l=0.15 as=41.88 ad=41.88 ps=289.4 pd=289.4 $ 433 um of switches
-xbase_ref_up ref_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=85.7 l=0.15 as=24.85 ad=24.85 ps=172 pd=172 $ 257 um of switches
+xbase_sense_up sense_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=136.2 l=0.15 as=39.5 ad=39.5 ps=273 pd=273 $ 392 um of switches, always on
+xbase_ref_up ref_on vss vstore vstore sky130_fd_pr__pfet_01v8 w=81 l=0.15 as=23.49 ad=23.49 ps=162.6 pd=162.6 $ 233 um of switches, always on
 
 * code bit 0
-xcode0_in_up code0_n code0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xcode0_in_up code0_n code0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xcode0_in_down code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode0_copy_up code0_p code0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
+xcode0_copy_up code0_p code0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
 xcode0_copy_down code0_p code0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode0_sense_up code0_sense code0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92 $ 2 um of switches
-xcode0_sense_down code0_sense code0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode0_ref_up code0_ref code0_p vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 6 um of switches, on while the bit is low
-xcode0_ref_down code0_ref code0_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcode0_sense_up code0_sense code0_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.34 l=0.3 as=0.3886 ad=0.3886 ps=3.26 pd=3.26 $ 2 um of switches
+xcode0_sense_clk_up code0_sense clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xcode0_sense_clk_down code0_sense clk code0_sense_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series, so twice as wide
+xcode0_sense_down code0_sense_stack code0_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xcode0_ref_up code0_ref code0_p vstore vstore sky130_fd_pr__pfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 6 um of switches, on while the bit is low
+xcode0_ref_clk_up code0_ref clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xcode0_ref_clk_down code0_ref clk code0_ref_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two in series, so twice as wide
+xcode0_ref_down code0_ref_stack code0_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * code bit 1
-xcode1_in_up code1_n code1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xcode1_in_up code1_n code1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xcode1_in_down code1_n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode1_copy_up code1_p code1_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
+xcode1_copy_up code1_p code1_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
 xcode1_copy_down code1_p code1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode1_sense_up code1_sense code1_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.33 l=0.15 as=0.3857 ad=0.3857 ps=3.24 pd=3.24 $ 4 um of switches
-xcode1_sense_down code1_sense code1_n vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcode1_ref_up code1_ref code1_p vstore vstore sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 um of switches, on while the bit is low
-xcode1_ref_down code1_ref code1_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcode1_sense_up code1_sense code1_n vstore vstore sky130_fd_pr__pfet_01v8 w=2.66 l=0.3 as=0.7714 ad=0.7714 ps=5.9 pd=5.9 $ 4 um of switches
+xcode1_sense_clk_up code1_sense clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xcode1_sense_clk_down code1_sense clk code1_sense_stack vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26 $ two in series, so twice as wide
+xcode1_sense_down code1_sense_stack code1_n vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
+xcode1_ref_up code1_ref code1_p vstore vstore sky130_fd_pr__pfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 12 um of switches, on while the bit is low
+xcode1_ref_clk_up code1_ref clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xcode1_ref_clk_down code1_ref clk code1_ref_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two in series, so twice as wide
+xcode1_ref_down code1_ref_stack code1_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * code bit 2
-xcode2_in_up code2_n code2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xcode2_in_up code2_n code2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xcode2_in_down code2_n code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode2_copy_up code2_p code2_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
+xcode2_copy_up code2_p code2_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
 xcode2_copy_down code2_p code2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode2_sense_up code2_sense code2_n vstore vstore sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 as=0.7743 ad=0.7743 ps=5.92 pd=5.92 $ 8 um of switches
-xcode2_sense_down code2_sense code2_n vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 as=0.3857 ad=0.3857 ps=3.24 pd=3.24
-xcode2_ref_up code2_ref code2_p vstore vstore sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 24 um of switches, on while the bit is low
-xcode2_ref_down code2_ref code2_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcode2_sense_up code2_sense code2_n vstore vstore sky130_fd_pr__pfet_01v8 w=5.34 l=0.3 as=1.5486 ad=1.5486 ps=11.26 pd=11.26 $ 8 um of switches
+xcode2_sense_clk_up code2_sense clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xcode2_sense_clk_down code2_sense clk code2_sense_stack vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.15 as=0.7714 ad=0.7714 ps=5.9 pd=5.9 $ two in series, so twice as wide
+xcode2_sense_down code2_sense_stack code2_n vss vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.15 as=0.7714 ad=0.7714 ps=5.9 pd=5.9
+xcode2_ref_up code2_ref code2_p vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.3 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 24 um of switches, on while the bit is low
+xcode2_ref_clk_up code2_ref clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xcode2_ref_clk_down code2_ref clk code2_ref_stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ two in series, so twice as wide
+xcode2_ref_down code2_ref_stack code2_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * code bit 3
-xcode3_in_up code3_n code3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xcode3_in_up code3_n code3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xcode3_in_down code3_n code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode3_copy_up code3_p code3_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
+xcode3_copy_up code3_p code3_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ copy of the pin for the partner line
 xcode3_copy_down code3_p code3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcode3_sense_up code3_sense code3_n vstore vstore sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 as=1.546 ad=1.546 ps=11.24 pd=11.24 $ 16 um of switches
-xcode3_sense_down code3_sense code3_n vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.15 as=0.7743 ad=0.7743 ps=5.92 pd=5.92
-xcode3_ref_up code3_ref code3_p vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 48 um of switches, on while the bit is low
-xcode3_ref_down code3_ref code3_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xcode3_sense_up code3_sense code3_n vstore vstore sky130_fd_pr__pfet_01v8 w=10.66 l=0.3 as=3.0914 ad=3.0914 ps=21.9 pd=21.9 $ 16 um of switches
+xcode3_sense_clk_up code3_sense clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xcode3_sense_clk_down code3_sense clk code3_sense_stack vss sky130_fd_pr__nfet_01v8 w=5.34 l=0.15 as=1.549 ad=1.549 ps=11.26 pd=11.26 $ two in series, so twice as wide
+xcode3_sense_down code3_sense_stack code3_n vss vss sky130_fd_pr__nfet_01v8 w=5.34 l=0.15 as=1.549 ad=1.549 ps=11.26 pd=11.26
+xcode3_ref_up code3_ref code3_p vstore vstore sky130_fd_pr__pfet_01v8 w=32 l=0.3 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ 48 um of switches, on while the bit is low
+xcode3_ref_clk_up code3_ref clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xcode3_ref_clk_down code3_ref clk code3_ref_stack vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ two in series, so twice as wide
+xcode3_ref_down code3_ref_stack code3_p vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * trim bit 0
-xtrim0_in_up trim0_n trim0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xtrim0_in_up trim0_n trim0 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim0_in_down trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim0_line_up trim0_on trim0_n vstore vstore sky130_fd_pr__pfet_01v8 w=0.56 l=0.15 as=0.1624 ad=0.1624 ps=1.7 pd=1.7 $ 1.68 um of switches
-xtrim0_line_down trim0_on trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrim0_line_up trim0_on trim0_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 1.9 um of switches
+xtrim0_line_clk_up trim0_on clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xtrim0_line_clk_down trim0_on clk trim0_on_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series, so twice as wide
+xtrim0_line_down trim0_on_stack trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * trim bit 1
-xtrim1_in_up trim1_n trim1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xtrim1_in_up trim1_n trim1 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim1_in_down trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim1_line_up trim1_on trim1_n vstore vstore sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ 3.36 um of switches
-xtrim1_line_down trim1_on trim1_n vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 as=0.1624 ad=0.1624 ps=1.7 pd=1.7
+xtrim1_line_up trim1_on trim1_n vstore vstore sky130_fd_pr__pfet_01v8 w=2.54 l=0.3 as=0.7366 ad=0.7366 ps=5.66 pd=5.66 $ 3.8 um of switches
+xtrim1_line_clk_up trim1_on clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xtrim1_line_clk_down trim1_on clk trim1_on_stack vss sky130_fd_pr__nfet_01v8 w=1.27 l=0.15 as=0.3683 ad=0.3683 ps=3.12 pd=3.12 $ two in series, so twice as wide
+xtrim1_line_down trim1_on_stack trim1_n vss vss sky130_fd_pr__nfet_01v8 w=1.27 l=0.15 as=0.3683 ad=0.3683 ps=3.12 pd=3.12
 
 * trim bit 2
-xtrim2_in_up trim2_n trim2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xtrim2_in_up trim2_n trim2 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim2_in_down trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim2_line_up trim2_on trim2_n vstore vstore sky130_fd_pr__pfet_01v8 w=2.24 l=0.15 as=0.6496 ad=0.6496 ps=5.06 pd=5.06 $ 6.72 um of switches
-xtrim2_line_down trim2_on trim2_n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 as=0.3248 ad=0.3248 ps=2.82 pd=2.82
+xtrim2_line_up trim2_on trim2_n vstore vstore sky130_fd_pr__pfet_01v8 w=5.06 l=0.3 as=1.4674 ad=1.4674 ps=10.7 pd=10.7 $ 7.6 um of switches
+xtrim2_line_clk_up trim2_on clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xtrim2_line_clk_down trim2_on clk trim2_on_stack vss sky130_fd_pr__nfet_01v8 w=2.53 l=0.15 as=0.7337 ad=0.7337 ps=5.64 pd=5.64 $ two in series, so twice as wide
+xtrim2_line_down trim2_on_stack trim2_n vss vss sky130_fd_pr__nfet_01v8 w=2.53 l=0.15 as=0.7337 ad=0.7337 ps=5.64 pd=5.64
 
 * trim bit 3
-xtrim3_in_up trim3_n trim3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xtrim3_in_up trim3_n trim3 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim3_in_down trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim3_line_up trim3_on trim3_n vstore vstore sky130_fd_pr__pfet_01v8 w=4.48 l=0.15 as=1.299 ad=1.299 ps=9.54 pd=9.54 $ 13.44 um of switches
-xtrim3_line_down trim3_on trim3_n vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 as=0.6496 ad=0.6496 ps=5.06 pd=5.06
+xtrim3_line_up trim3_on trim3_n vstore vstore sky130_fd_pr__pfet_01v8 w=10.14 l=0.3 as=2.9406 ad=2.9406 ps=20.86 pd=20.86 $ 15.2 um of switches
+xtrim3_line_clk_up trim3_on clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xtrim3_line_clk_down trim3_on clk trim3_on_stack vss sky130_fd_pr__nfet_01v8 w=5.07 l=0.15 as=1.47 ad=1.47 ps=10.72 pd=10.72 $ two in series, so twice as wide
+xtrim3_line_down trim3_on_stack trim3_n vss vss sky130_fd_pr__nfet_01v8 w=5.07 l=0.15 as=1.47 ad=1.47 ps=10.72 pd=10.72
 
 * trim bit 4
-xtrim4_in_up trim4_n trim4 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xtrim4_in_up trim4_n trim4 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim4_in_down trim4_n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim4_line_up trim4_on trim4_n vstore vstore sky130_fd_pr__pfet_01v8 w=8.96 l=0.15 as=2.598 ad=2.598 ps=18.5 pd=18.5 $ 26.88 um of switches
-xtrim4_line_down trim4_on trim4_n vss vss sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 as=1.299 ad=1.299 ps=9.54 pd=9.54
+xtrim4_line_up trim4_on trim4_n vstore vstore sky130_fd_pr__pfet_01v8 w=20.26 l=0.3 as=5.8754 ad=5.8754 ps=41.1 pd=41.1 $ 30.4 um of switches
+xtrim4_line_clk_up trim4_on clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xtrim4_line_clk_down trim4_on clk trim4_on_stack vss sky130_fd_pr__nfet_01v8 w=10.13 l=0.15 as=2.938 ad=2.938 ps=20.84 pd=20.84 $ two in series, so twice as wide
+xtrim4_line_down trim4_on_stack trim4_n vss vss sky130_fd_pr__nfet_01v8 w=10.13 l=0.15 as=2.938 ad=2.938 ps=20.84 pd=20.84
 
 * trim bit 5
-xtrim5_in_up trim5_n trim5 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
+xtrim5_in_up trim5_n trim5 vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pin input, minimum
 xtrim5_in_down trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtrim5_line_up trim5_on trim5_n vstore vstore sky130_fd_pr__pfet_01v8 w=17.92 l=0.15 as=5.197 ad=5.197 ps=36.42 pd=36.42 $ 53.76 um of switches
-xtrim5_line_down trim5_on trim5_n vss vss sky130_fd_pr__nfet_01v8 w=8.96 l=0.15 as=2.598 ad=2.598 ps=18.5 pd=18.5
+xtrim5_line_up trim5_on trim5_n vstore vstore sky130_fd_pr__pfet_01v8 w=40.54 l=0.3 as=11.7566 ad=11.7566 ps=81.66 pd=81.66 $ 60.8 um of switches
+xtrim5_line_clk_up trim5_on clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ holds the line on through precharge
+xtrim5_line_clk_down trim5_on clk trim5_on_stack vss sky130_fd_pr__nfet_01v8 w=20.27 l=0.15 as=5.878 ad=5.878 ps=41.12 pd=41.12 $ two in series, so twice as wide
+xtrim5_line_down trim5_on_stack trim5_n vss vss sky130_fd_pr__nfet_01v8 w=20.27 l=0.15 as=5.878 ad=5.878 ps=41.12 pd=41.12
 
-* Size the sense base at 216.8 um against the 128.7 um reference base. The total
+* Size the sense base at 196.2 um against the 116.7 um reference base. The total
 * width sets the mean step of the drawn comparator near 10 mV, since its wiring
-* raises the step of the bare devices by about a tenth, and the difference puts
-* code 8 near 110 mV at trim word 32 at typical, inside the trim span.
+* raises the step of the bare devices by about a seventh, and the difference
+* puts code 8 near 103 mV at trim word 32 at typical, inside the trim span.
 
 * sense base, gates on V_EH
 xsense_base0 ds veh cs sense_on vss haztrip_comparator_base
@@ -264,13 +296,13 @@ xtrim5_31 dr vstore cs trim5_on vss haztrip_comparator_trim
 
 * drain-capacitance dummy, switched off
 * It was sized when the sides held 213.92 um (reference) and 210 um (sense) of
-* input devices. With the wider base units the sense side holds 231.84 um
-* against 226.66 um, and the drawing balances the drain wiring instead.
+* input devices. With the present units the sense side holds 215.1 um against
+* 221.6 um of the reference side.
 xsense_dummy ds veh sense_dummy vss sky130_fd_pr__nfet_01v8_lvt w=3.92 l=2 as=1.137 ad=1.137 ps=8.42 pd=8.42 $ kept from the first sizing
 xsense_dummy_switch sense_dummy vss cs vss sky130_fd_pr__nfet_01v8 w=7.84 l=0.15 as=2.274 ad=2.274 ps=16.26 pd=16.26
 
 * tail
-xtail cs clk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ strong, so the common source falls to about 0.5 V and the overdrive follows V_STORE
+xtail cs clk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ one device, since it leaks about 30 pA hot with the full V_STORE across it
 
 * integration capacitors, 1.4 pF a side
 xcap_ds0 vss ds vss vss sky130_fd_pr__nfet_01v8 w=7 l=6 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ slows the drains, so the integrated currents outweigh the charge injected at the edge
@@ -289,9 +321,14 @@ xlatch_pp outp outn vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.3 as=4.64 ad=
 xlatch_pn outn outp vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.3 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * precharge while clk is low
-xreset_outp outp clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xreset_outn outn clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xreset_ds ds clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xreset_dr dr clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* The common source is held at V_STORE, but the sources of the units are not.
+* Every switch has no gate drive once cs reaches V_STORE, so the unit sources
+* float a threshold below their gates and still creep with the time since the
+* last decision.
+xreset_outp outp clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xreset_outn outn clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xreset_ds ds clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xreset_dr dr clk vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xreset_cs cs clk vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds the common source at V_STORE through precharge
 
 .ends haztrip_comparator

@@ -324,4 +324,145 @@ test command-error "an ngspice error fails the command" -setup {
     ngspice::stop
 } -returnCodes error -match glob -result "ngspice failed*"
 
+# supply and temperature of a running fixture
+proc condition_start {} {
+    set folder [makeDirectory ngspice_case]
+    ngspice::start [file join $::here cases condition.sp] [file join $folder condition.log]
+    set fixture::own_clock 0
+    set fixture::temperature ""
+    set fixture::words {code 0 trim 0}
+    set fixture::vdd 1.8
+}
+
+proc condition_stop {} {
+    ngspice::stop
+    set fixture::temperature ""
+    unset -nocomplain ::env(HAZTRIP_PIN_DRIVER)
+}
+
+proc levels_at {time nodes} {
+    lmap node $nodes {format %.3f [ngspice::measure level_$node "find v($node) at=$time"]}
+}
+
+test condition-moves "store, clock high level and pins follow the supply, and the temperature is set" -setup {
+    condition_start
+} -body {
+    fixture::code 5
+    fixture::trim 33
+    fixture::condition 1.62 70
+    fixture::check_temperature [ngspice::command "tran 5n 1.2u"]
+    list [levels_at 0.3e-6 {vstore clk code0 code1 trim0 trim5 trim1}] [levels_at 0.8e-6 clk] $fixture::temperature
+} -cleanup {
+    condition_stop
+} -result {{1.620 1.620 1.620 0.000 1.620 1.620 0.000} 0.000 70}
+
+test condition-decide "a decision after the move takes V_EH from the new supply and checks the temperature" -setup {
+    condition_start
+} -body {
+    fixture::condition 1.98 0
+    set above [fixture::decide 0.060]
+    set below [fixture::decide 0.040]
+    list [dict get $above above] [format %.3f [dict get $above pin]] [dict get $below above]
+} -cleanup {
+    condition_stop
+} -result {1 0.060 0}
+
+test condition-inverting "an inverting pin driver is referred to the new supply" -setup {
+    condition_start
+    set ::env(HAZTRIP_PIN_DRIVER) inv_1
+} -body {
+    fixture::code 5
+    fixture::condition 1.62 27
+    ngspice::command "tran 5n 0.2u"
+    levels_at 0.1e-6 {code0 code1}
+} -cleanup {
+    condition_stop
+} -result {0.000 1.620}
+
+test condition-store-unset "a decision fails where V_STORE is not at the supply that the fixture holds" -setup {
+    condition_start
+} -body {
+    set fixture::vdd 1.7
+    fixture::decide 0.060
+} -cleanup {
+    condition_stop
+} -returnCodes error -match glob -result "V_STORE at 1.8000 V at the edge, set to 1.7 V"
+
+test condition-garbled "a supply or temperature that is no number fails" -body {
+    list [catch {fixture::condition x 27}] [catch {fixture::condition 0 27}] [catch {fixture::condition 1.8 hot}] [catch {fixture::condition 1.8 500}]
+} -result {1 1 1 1}
+
+test condition-own-clock "a fixture started on a clock wave of its own cannot move its supply" -setup {
+    set fixture::own_clock 1
+} -body {
+    fixture::condition 1.62 0
+} -cleanup {
+    set fixture::own_clock 0
+} -returnCodes error -match glob -result "*own clock pulse*"
+
+test temperature-reported "the temperature a transient reports must be the one set" -setup {
+    set fixture::temperature 70
+} -body {
+    list [catch {fixture::check_temperature {"Doing analysis at TEMP = 70.000000 and TNOM = 27.000000"}}] \
+        [catch {fixture::check_temperature {"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"}} wrong] $wrong \
+        [catch {fixture::check_temperature {"No. of Data Rows : 265"}} missing] $missing
+} -cleanup {
+    set fixture::temperature ""
+} -result {0 1 {the transient ran at 27.000000 C, not at the 70 C set} 1 {the transient reported no temperature}}
+
+test temperature-garbled "a reported temperature that is no number fails" -setup {
+    set fixture::temperature 70
+} -body {
+    fixture::check_temperature {"Doing analysis at TEMP = nan and TNOM = 27.000000"}
+} -cleanup {
+    set fixture::temperature ""
+} -returnCodes error -match glob -result "the transient ran at nan C*"
+
+test temperature-unset "no temperature is checked before one is set" -body {
+    fixture::check_temperature {}
+} -result ""
+
+test pin-source-supply "an inverting driver is referred to the supply given, else to the corner's" -setup {
+    set ::env(HAZTRIP_PIN_DRIVER) inv_1
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    list [fixture::pin_source 0 1.62] [fixture::pin_source 1.98 1.98] [fixture::pin_source 0]
+} -cleanup {
+    unset -nocomplain ::env(HAZTRIP_PIN_DRIVER) ::env(SIGNOFF_VDD)
+} -result {1.62 0.0 1.8}
+
+# trim search and outward curve through a live stand-in
+proc standin_start {} {
+    set folder [makeDirectory ngspice_case]
+    ngspice::start [file join $::here cases trim_standin.sp] [file join $folder trim_standin.log]
+    set fixture::own_clock 0
+    set fixture::temperature ""
+    set fixture::words {code 0 trim 0}
+    set fixture::vdd 1.8
+}
+
+test trim-found-standin "the trim search keeps the nearer word and its code-8 trip, to 0.5 mV" -setup {
+    standin_start
+} -body {
+    set trimmed [fixture::trim_found 0.100]
+    list [dict get $trimmed word] [expr {abs([dict get $trimmed trip] - 0.1003) <= 0.25e-3}] [dict get $trimmed beyond]
+} -cleanup {
+    ngspice::stop
+} -output "*word 32 kept*" -match glob -result {32 1 0}
+
+test curve-from-code8-standin "the 16 trips outwards from a known code-8 trip, each within 0.4 mV" -setup {
+    standin_start
+} -body {
+    set trips [fixture::curve_from_code8 34 0.0963 0.8e-3]
+    set worst 0.0
+    set code 0
+    foreach trip $trips {
+        set worst [expr {max($worst, abs($trip - (0.0163 + 0.010 * $code)))}]
+        incr code
+    }
+    list [llength $trips] [expr {$worst <= 0.4e-3}] [dict get $fixture::words trim]
+} -cleanup {
+    ngspice::stop
+} -match glob -output "*" -result {16 1 34}
+
 cleanupTests

@@ -4,9 +4,13 @@ source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval fixture {
     variable vdd 0
+    variable temperature ""
+    variable own_clock 0
+    variable words {code 0 trim 0}
     variable period 1e-6
     variable first_edge 100e-9
-    variable settle 100e-9
+    variable settle 40e-9
+    variable guide_count 17
     variable probes 0
     variable seconds 0.0
     variable drivers {buf_2 0 inv_1 1}
@@ -102,12 +106,16 @@ proc fixture::pin_driver {} {
 }
 
 # Source level that puts a pin at a level through its driver
-proc fixture::pin_source {level} {
+# An inverting driver is referred to the supply given, or to the corner's.
+proc fixture::pin_source {level {supply ""}} {
     lassign [pin_driver] cell inverting
     if {!$inverting} {
         return $level
     }
-    return [expr {[setting SIGNOFF_VDD] - $level}]
+    if {$supply eq ""} {
+        set supply [setting SIGNOFF_VDD]
+    }
+    return [expr {$supply - $level}]
 }
 
 # Pins held by DC sources through kit cells, each moved later with alter
@@ -122,17 +130,23 @@ proc fixture::pins {names values} {
 
 # The comparator and latch with their drivers and load
 # Every code and trim pin starts low. A given clock wave comes with its rising edges.
+# The fixture's own clock guides the step for 8 ns after each rising edge, since
+# the revised schematic decides within 3.5 ns at slow and a guide of 8 ns moved
+# no trip by more than 0.06 mV from one of 12 ns.
 proc fixture::deck {path period {eh_wave ""} {clock_wave ""} {edges {}}} {
     variable vdd
     variable first_edge
+    variable guide_count
+    variable own_clock
     set vdd [setting SIGNOFF_VDD]
     set half [expr {$period / 2.0}]
     if {$eh_wave eq ""} {
         set eh_wave "dc $vdd"
     }
+    set own_clock [expr {$clock_wave ne ""}]
     if {$clock_wave eq ""} {
         set clock_wave "pulse(0 $vdd $first_edge 100p 100p $half $period)"
-        set edges [list $first_edge [expr {$first_edge + $period}]]
+        set edges [list [list $first_edge 0.5e-9 $guide_count] [list [expr {$first_edge + $period}] 0.5e-9 $guide_count]]
     }
     set names {code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5}
     set lines [list \
@@ -161,7 +175,11 @@ proc fixture::write_deck {path lines} {
 # Start ngspice on a fresh fixture in the run folder
 proc fixture::start {{clock_period 1e-6} {name fixture} {eh_wave ""} {clock_wave ""} {edges {}}} {
     variable period
+    variable temperature
+    variable words
     set period $clock_period
+    set temperature ""
+    set words {code 0 trim 0}
     set folder [setting SIGNOFF_DIR]
     set path [file join $folder $name.sp]
     deck $path $period $eh_wave $clock_wave $edges
@@ -172,13 +190,15 @@ proc fixture::start {{clock_period 1e-6} {name fixture} {eh_wave ""} {clock_wave
 # Drive a bus of pins from a word
 proc fixture::word {prefix width value} {
     variable vdd
+    variable words
     if {![string is integer -strict $value] || $value < 0 || $value >= (1 << $width)} {
         error "$prefix word '$value' is out of range"
     }
     for {set bit 0} {$bit < $width} {incr bit} {
         set level [expr {($value >> $bit) & 1 ? $vdd : 0}]
-        ngspice::command "alter v$prefix$bit dc = [pin_source $level]"
+        ngspice::command "alter v$prefix$bit dc = [pin_source $level $vdd]"
     }
+    dict set words $prefix $value
 }
 
 proc fixture::code {value} {
@@ -189,10 +209,61 @@ proc fixture::trim {value} {
     word trim 6 $value
 }
 
+# Move the supply and temperature of a running fixture
+# The store source, the clock's high level and every code and trim pin follow
+# the supply, and decide takes V_EH from it. ngspice applies both at the next
+# analysis, so decide checks the temperature that each transient reports and
+# the store voltage that it reads at the edge.
+proc fixture::condition {supply celsius} {
+    variable vdd
+    variable period
+    variable first_edge
+    variable words
+    variable temperature
+    variable own_clock
+    if {![string is double -strict $supply] || !($supply > 0)} {
+        error "bad supply '$supply'"
+    }
+    if {![string is double -strict $celsius] || $celsius < -60 || $celsius > 200} {
+        error "bad temperature '$celsius'"
+    }
+    if {$own_clock} {
+        error "the supply can move only on the fixture's own clock pulse"
+    }
+    set vdd $supply
+    ngspice::command "alter vstore_src dc = $vdd"
+    ngspice::command "alter @vclk\[pulse\] = \[ 0 $vdd $first_edge 1e-10 1e-10 [expr {$period / 2.0}] $period \]"
+    word code 4 [dict get $words code]
+    word trim 6 [dict get $words trim]
+    ngspice::command "option temp=$celsius"
+    set temperature $celsius
+    return [list $vdd $temperature]
+}
+
+# Check the temperature that a transient reported against the one set
+proc fixture::check_temperature {lines} {
+    variable temperature
+    if {$temperature eq ""} {
+        return
+    }
+    foreach line $lines {
+        if {[regexp {Doing analysis at TEMP = (\S+)} $line -> reported]} {
+            if {![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $reported] || abs($reported - $temperature) > 1e-6} {
+                error "the transient ran at $reported C, not at the $temperature C set"
+            }
+            return
+        }
+    }
+    error "the transient reported no temperature"
+}
+
 # Two decisions from the operating point; the second is read
-# The first edge comes soon after the operating point, and the run stops once
-# the latch has taken the second decision, because the idle time on either
-# side only costs time steps.
+# The first edge comes soon after the operating point, and the run stops 40 ns
+# after the second, once the latch has taken it, because the idle time on
+# either side only costs time steps. The step limit stays at 5 ns all through
+# the run, because limits of 7.5 to 50 ns moved the code-0 trip by up to 1.3 mV
+# through the precharge, and a guide that holds 5 ns there alone costs more
+# time points than it saves.
 proc fixture::decide {headroom} {
     variable vdd
     variable period
@@ -203,12 +274,16 @@ proc fixture::decide {headroom} {
     ngspice::command "alter veh_src dc = [expr {$vdd - $headroom}]"
     set edge [expr {$first_edge + $period}]
     set begin [clock milliseconds]
-    ngspice::command "tran [expr {$period / 200.0}] [expr {$edge + $settle}]"
+    set output [ngspice::command "tran [expr {$period / 200.0}] [expr {$edge + $settle}]"]
     set seconds [expr {$seconds + ([clock milliseconds] - $begin) / 1000.0}]
     incr probes
+    check_temperature $output
 
     # read the pins at the second rising edge and the latch once it has settled
     set store [ngspice::measure store_at "find v(vstore) at=$edge"]
+    if {abs($store - $vdd) > 0.01} {
+        error "V_STORE at [format %.4f $store] V at the edge, set to $vdd V"
+    }
     set harvest [ngspice::measure eh_at "find v(veh) at=$edge"]
     set level [ngspice::measure above_at "find v(above) at=[expr {$edge + 0.9 * $settle}]"]
     if {$level > 0.8 * $vdd} {
@@ -256,9 +331,16 @@ proc fixture::main {body} {
 # all but 2 of about 450 steps in the 35 curves of the CI run of commit b072612.
 # Each later window reaches that far either side of the step last seen for its
 # kind, and four probes reach 0.2 mV.
-proc fixture::trip_curve {word} {
+proc fixture::trip_curve {word {resolution 0.2e-3}} {
     trim $word
-    set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 0.004 0.016 0.2e-3 1.55e-3]
+    set result [search::curve fixture::decide_code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} -0.040 0.080 0.004 0.016 $resolution 1.55e-3]
+    return [dict get $result trips]
+}
+
+# The 16 trips at one word, outwards from a code-8 trip already found there
+proc fixture::curve_from_code8 {word trip {resolution 0.2e-3}} {
+    trim $word
+    set result [search::outward fixture::decide_code 16 8 $trip 0.004 0.016 $resolution 1.55e-3]
     return [dict get $result trips]
 }
 
@@ -275,14 +357,19 @@ proc fixture::own_trip {code word} {
 
 # Search the trim word at code 8 and keep the nearer of the two bracketing words
 # The trim units sit on the reference side, so the trip falls as the word rises.
-proc fixture::trim_search {{target 0.100}} {
+# Returns the word kept, its code-8 trip, and whether the target lay beyond the range.
+proc fixture::trim_found {{target 0.100}} {
     code 8
     set result [search::trim_word [list fixture::decide_word $target] [list fixture::trip_at_word $target] $target 64 1]
     puts "trim: words and trips [dict get $result candidates], word [dict get $result word] kept"
     if {[dict get $result beyond]} {
         puts "trim: the search ended at word [dict get $result word], the end of the trim range, because the target lies beyond its span"
     }
-    return [dict get $result word]
+    return $result
+}
+
+proc fixture::trim_search {{target 0.100}} {
+    return [dict get [trim_found $target] word]
 }
 
 proc fixture::decide_word {target word} {
@@ -290,7 +377,12 @@ proc fixture::decide_word {target word} {
     return [dict get [decide $target] above]
 }
 
+# Trip of a word that brackets the target, to 0.5 mV
+# Both bracketing words lie within one trim step of the target, at most about
+# 3.5 mV, so a window of 4 mV either side holds them. An error of 0.25 mV on
+# each decides the nearer word wrongly only where the two differ by less than
+# 0.5 mV, and then costs at most that.
 proc fixture::trip_at_word {target word} {
     trim $word
-    return [dict get [search::trip fixture::decide [expr {$target - 0.008}] [expr {$target + 0.008}]] trip]
+    return [dict get [search::trip fixture::decide [expr {$target - 0.004}] [expr {$target + 0.004}] 0.5e-3] trip]
 }

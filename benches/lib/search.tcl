@@ -205,3 +205,55 @@ proc search::trim_word {decide trip_at target words {falling 1}} {
     set beyond [expr {$low < 0 || $high >= $words}]
     return [dict create word $best trip $best_trip candidates $candidates decisions $probes beyond $beyond]
 }
+
+# Find the trips of codes 0 to count - 1 outwards from one code whose trip is known
+# Codes above the known one are searched upwards and those below it downwards,
+# each window placed as in search::curve. The steps seen on the way up predict
+# those of the same kind on the way down.
+proc search::outward {probe count known trip step_low step_high {resolution 0.2e-3} {spread 0}} {
+    if {![string is integer -strict $count] || $count < 2
+            || ![string is integer -strict $known] || $known < 0 || $known >= $count} {
+        error "known code '$known' is not one of $count codes"
+    }
+    if {![string is double -strict $trip]} {
+        error "known trip '$trip' is not a number"
+    }
+    if {![string is double -strict $spread] || $spread < 0} {
+        error "bad window spread '$spread'"
+    }
+    set trips [dict create $known $trip]
+    set probes 0
+    set steps [dict create]
+    foreach direction {1 -1} {
+        set previous $trip
+        for {set code [expr {$known + $direction}]} {$code >= 0 && $code < $count} {incr code $direction} {
+            set kind [carry_kind [expr {$direction > 0 ? $code : $code + 1}]]
+            set predicted ""
+            if {$spread > 0} {
+                set predicted [predicted_step $steps $kind]
+            }
+            if {$predicted eq ""} {
+                set near [expr {$previous + $direction * $step_low}]
+                set far [expr {$previous + $direction * $step_high}]
+                set low [expr {min($near, $far)}]
+                set high [expr {max($near, $far)}]
+            } else {
+                set centre [expr {$previous + $direction * $predicted}]
+                set low [expr {$centre - $spread}]
+                set high [expr {$centre + $spread}]
+            }
+            set found [trip [list {*}$probe $code] $low $high $resolution]
+            set next [dict get $found trip]
+            record_step steps $kind [expr {$direction * ($next - $previous)}]
+            dict set trips $code $next
+            set previous $next
+            incr probes [dict get $found probes]
+            puts "search: code $code trips at [format %.2f [expr {$next * 1e3}]] mV after [dict get $found probes] probes"
+        }
+    }
+    set curve {}
+    for {set code 0} {$code < $count} {incr code} {
+        lappend curve [dict get $trips $code]
+    }
+    return [dict create trips $curve probes $probes]
+}

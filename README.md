@@ -26,7 +26,7 @@ Every block but the Schmitt detector runs from V_STORE. The Schmitt detector run
 
 | Block | File | Topology |
 | --- | --- | --- |
-| Comparator | spice/haztrip_comparator.spice | StrongARM latch with NMOS inputs. Low-threshold input units (nfet_01v8_lvt, W = 1 um, L = 2 um), each with its own source switch. Sense side (gates on V_EH): a 216.8 um base and code units of 1, 2, 4 and 8. Reference side (gates on V_STORE): a 128.7 um base, a partner of three units for every code unit that conducts while its bit is low, and trim units (0.84 um) of 1 to 32. Every switch line is driven inside the block from V_STORE by an inverter sized with the switches on its line. The latch pair is 8/0.3 um (NMOS) and 16/0.3 um (PMOS), and 1.4 pF of MOS capacitance on each drain sets the integration time. |
+| Comparator | spice/haztrip_comparator.spice | StrongARM latch with NMOS inputs. Low-threshold input units (nfet_01v8_lvt, W = 1 um, L = 2 um), each with its own source switch. Sense side (gates on V_EH): a 196.2 um base and code units of 1, 2, 4 and 8. Reference side (gates on V_STORE): a 116.7 um base, a partner of three units for every code unit that conducts while its bit is low, and trim units (0.95 um) of 1 to 32. Every switch line is driven inside the block by a NAND of its bit and clk, so every switch is on through precharge, and a PMOS holds the common source at V_STORE while clk is low. Every PMOS but the always-on base pull-ups is 0.3 um long, so the block leaks little when hot. The latch pair is 8/0.3 um (NMOS) and 16/0.3 um (PMOS), and 1.4 pF of MOS capacitance on each drain sets the integration time. doc/input_stage.rst gives the reasons and the attempts that were not kept. |
 | Output latch | spice/haztrip_latch.spice | identical inverters on both precharged outputs, then a NOR set-reset latch, so the comparator sees the same load in either state |
 | Schmitt detector | spice/haztrip_schmitt.spice | threshold-voltage referenced detector (thick-oxide NMOS against a native load, with a flag-switched boost load for hysteresis) followed by a six-transistor Schmitt inverter and two inverters, all on V_EH |
 | Level shifter | spice/haztrip_level_shifter.spice | current-mirror shifter enabled by ls_en, which cuts its own branch once switched and holds a low output when disabled or when both inputs are low |
@@ -83,6 +83,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | `make drift` | the model's parameters on the extracted comparator at typical over V_STORE 1.62, 1.8 and 1.98 V and 0, 27 and 70 C, and the trip errors of a part trimmed once at 1.8 V and 27 C (doc/model_drift.rst) |
 | `make noise` | the comparator's input-referred noise at the code-8 trip at tt and slow, an estimate from .noise and a timed transient (doc/noise.rst) |
 | `make decision-rate` | the trips of codes 0, 8 and 15 1 us and 1 ms after an above decision, at the three corners, and the codes whose trips differ by more than 1 mV (doc/decision_rate.rst) |
+| `make trim-once` | the 16 trips of a part trimmed once at 27 C and 1.8 V, at 1.62 and 1.98 V and 0 and 70 C of each process, with nominal devices, and a table of the error, the trim word and the mean step at 27 C and at each point (`TRIM_ONCE_OPTIONS=--schematic` simulates the comparator's schematic) |
 | `make crossings` | the trip, decision, schmitt and current benches at the crossings of supply and temperature and with swapped passives |
 | `signoff sim signoff/haztrip.toml BENCH --corner tt` | one bench at one corner while you work |
 
@@ -94,8 +95,9 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | --- | --- | --- |
 | trip | comparator and latch, trim word 32, the 16 trips | step_min_mv, step_max_mv, bow_mv, trip_code0_mv … trip_code15_mv, transient_s |
 | trimrange | the code-8 trip at all 64 trim words | span_down_mv, span_up_mv, step_max_mv, trip_word0_mv … trip_word63_mv |
-| trim | trim word searched at code 8 (nearer of the two bracketing words, target 100 mV), then the 16 trips, 8 mismatch samples | error_max_mv, trim_word, step_min_mv, step_max_mv, trip_code0_mv … trip_code15_mv |
-| untrimmed | the 16 trips at word 32, 8 mismatch samples at typical | error_max_mv |
+| trim | trim word searched at code 8 (nearer of the two bracketing words, target 100 mV), then the 16 trips outwards from that word's code-8 trip, 8 mismatch samples | error_max_mv, trim_word, step_min_mv, step_max_mv, trip_code0_mv … trip_code15_mv, probes |
+| untrimmed | the 16 trips at word 32, 8 mismatch samples at typical | error_max_mv, probes |
+| trimonce | trim word searched at code 8 at 27 C and 1.8 V, then the 16 trips at the corner's own supply and temperature with that word, in one ngspice run, 8 mismatch samples at slow and fast | error_once_mv, trim_word, step_mean_nominal_mv, step_mean_corner_mv, trip_code0_mv … trip_code15_mv, probes |
 | decision | code 8 at trim word 32, decisions 5 mV either side of the comparator's own trip, each after one 50 mV on the other side; fails if the hysteresis exceeds 5 mV | t_decide_ns |
 | schmitt | Schmitt detector and level shifter, V_EH ramp 0 V to V_STORE and back, ls_en strobed, with the flag and eh_ok logged at every strobe | trip_rise_v, trip_fall_v, flag_errors, i_veh_max_na |
 | current | the analog top at 1 kHz decisions, headroom 95 mV, with a step guide through every clock edge | i_store_avg_na |
@@ -104,7 +106,7 @@ You need the tools that the project checks with: ngspice, Icarus Verilog, Yosys 
 | logic | haztrip_search around the model in Icarus: a self-checking bench of every code, over, a dark cell, force, start while busy, a falling flag and reset at many points, and a reset test with unknown and toggling inputs | failures, unknown_outputs |
 | flow | the stock OpenROAD flow on haztrip_search, then OpenSTA on the routed layout at the slow and fast libraries with a 5% derate | route_violations, slack_slow_ns, slack_fast_ns |
 
-Trips are found by successive approximation of the headroom to 0.2 mV (0.4 mV over the trim words, a tenth of the trim-step limit), each window seeded from the neighbouring trip. Every step of a binary curve switches the units of one carry kind (how many low bits carry), and steps of one kind repeat along the curve, so each later window is centred on the step last seen for its kind and reaches 1.55 mV either side. Four probes then reach 0.2 mV. A window that misses is moved past its end and doubled in width. Every probe is a fresh transient from the operating point with two decisions 1 us apart, the first 100 ns after the operating point, and only the second decision is read, 90 ns after its edge. Every bench deck carries a time-step guide, an open node whose corners fall every 0.5 ns for 12 ns after each rising clock edge, so that the simulator never steps over the regenerating latch, and the decks that hold the latch through a long precharge also guide every 1 ns for 200 ns after each falling edge.
+Trips are found by successive approximation of the headroom, each window seeded from the neighbouring trip. Each search is resolved to a fraction of the margin of the row it serves (doc/ci_budget.rst). The trip bench and the model are resolved to 0.2 mV and the trim words to 0.4 mV. The two words that bracket the trim target are resolved to 0.5 mV, in a window 4 mV either side of it. The trimmed and single-trim curves are resolved to 0.8 mV (each trip within 0.4 mV) and the untrimmed curve to 1.6 mV (within 0.8 mV). Every step of a binary curve switches the units of one carry kind (how many low bits carry), and steps of one kind repeat along the curve, so each later window is centred on the step last seen for its kind and reaches 1.55 mV either side. The trim and trimonce benches search their curves outwards from a code-8 trip that they have already found. A window that misses is moved past its end and doubled in width. Every probe is a fresh transient from the operating point with two decisions 1 us apart, the first 100 ns after the operating point. Only the second decision is read, 36 ns after its edge and 4 ns before the run stops. Every bench deck carries a time-step guide, an open node whose corners fall every 0.5 ns after each rising clock edge (for 8 ns in the probes of the trip searches and for 12 ns in the other decks), so that the simulator never steps over the regenerating latch. The decks that hold the latch through a long precharge also guide every 1 ns for 200 ns after each falling edge. The single-trim bench moves V_STORE, the clock and pin levels and the temperature inside its ngspice run, and checks each of its transients for the temperature that ngspice reports and the V_STORE reached at the edge.
 
 ## Status
 
