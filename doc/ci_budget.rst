@@ -317,3 +317,27 @@ How the budget was estimated
 The seconds a probe are those of a two-core CI, taken from measured runs. The CI run of commit 88ec587 on eight cores spent 13,765 s of CPU, of which about 2,100 s went into work that is not probes (whole-circuit, settled and timed transients, the flow, the Schmitt and current decks), so its 4,460 probes took about 2.6 s each. The two-core CI of commit 38a3212, whose benches match those of 70c1b78, spent 0.91 of the CPU of the eight-core run of 70c1b78, and that run spent 0.77 of the CPU of the run of 88ec587. The probe of 88ec587 therefore takes about 1.85 s in a two-core CI. On this machine the same probe on the landed extraction took 1.43 s with two or three simulations running on its eight cores (load average under 3), so a two-core CI runs about 1.3 times slower than that. The probe now used takes 0.85 of the time points of the old one and measured 0.77 to 1.02 of its time in the study runs, with four to six simulations running, so it is taken at 0.85 of 1.85 s, or 1.6 s. Work that is not probes is taken at 0.70 of its time in the CI run of 88ec587, the ratio of a two-core CI to that run. With the old probe the revised schematic took 1.55 s and the landed extraction 1.43 s at the same load (build/dev/ci/study_sch and study_ext_base), and the trip bench with the new probe took 1.36 s a transient on the revised schematic at tt with three or four simulations running (build/dev/ci/trip_tt_sch_new). The budget holds for the revised circuit as long as its extraction costs no more than the landed one.
 
 You can check a bench against its row of the budget from its log. The trim, untrimmed and trimonce benches print probes, and the trip and model benches print transient_s, the mean wall time of one probe.
+
+Measured in CI
+--------------
+
+The clean-clone CI of commit 5e8b601, with the revised comparator and every bench of the table, ran once pinned to two cores and once pinned to the other six, side by side, with an empty HOME. Both ended with exit 0 and the same figures.
+
+.. list-table:: CI of commit 5e8b601
+   :header-rows: 1
+
+   * - Cores
+     - Wall time
+     - CPU time (user)
+     - Probe of the trip bench (transient_s)
+   * - 2 (``taskset -c 0,1``)
+     - 5582 s (93.0 min)
+     - 10,870 s (181 min)
+     - 3.56 to 3.92 s
+   * - 6 (``taskset -c 2-7``)
+     - 2649 s (44.1 min)
+     - 12,562 s (209 min)
+     - 2.65 to 3.11 s
+
+Every core of the machine was busy while both ran, and a probe took about twice the 1.6 s of the budget, so both runs spent more CPU than the 157 minutes above. The two-core run is over the 90 minutes of the plan and under the 120 minutes after which CI does not land.
+

@@ -57,7 +57,7 @@ Run ``make crossings``. It runs ``signoff sim records/crossings.toml BENCH --sch
 Results
 -------
 
-A run named crossings.BENCH is the run of that bench that ``make crossings`` makes at the point named. Every figure below comes from the schematics of this release (base units of 8.91 um, latch pair of 8/0.3 um NMOS and 16/0.3 um PMOS, no estimated wire loads), with the trip probes that decide 0.1 us and 1.1 us after the operating point and the trip windows centred on the step of their carry kind. The drawn comparator is not simulated here.
+A run named crossings.BENCH is the run of that bench that ``make crossings`` makes at the point named. Every figure below comes from the schematics of the landed comparator, before its input stage was revised, and the record was not run again since (base units of 8.91 um, latch pair of 8/0.3 um NMOS and 16/0.3 um PMOS, no estimated wire loads), with the trip probes that decide 0.1 us and 1.1 us after the operating point and the trip windows centred on the step of their carry kind. The drawn comparator is not simulated here.
 
 .. list-table:: Figures of the crossings runs (schematic)
    :header-rows: 1

@@ -3,7 +3,7 @@ Haztrip headroom monitor
 
 Haztrip tells your power manager how far the harvester node V_EH sits below the store V_STORE. It returns the headroom V_STORE − V_EH as a 4-bit code whose sixteen trip points are placed 10 mV apart, from 20 mV at code 0 to 170 mV at code 15, so that the power manager can hand over from boost to direct charging before the harvester overtakes the store. The monitor uses no reference voltage and no resistive divider. A clocked comparator compares V_EH with V_STORE directly, and its offset, and so its trip point, is set by binary-sized input units that the code moves onto the sense side. The trip therefore follows V_STORE by construction. A 6-bit trim word on pins removes the residual offset at one code, and a Schmitt detector powered from V_EH tells whether there is any harvest at all.
 
-The monitor is built on SKY130 (sky130A devices and sky130_fd_sc_hd cells). Every figure in this datasheet names the run that made it and says whether it comes from the schematic, the extracted layout or the model. The runs are named in `Runs`_ at the end.
+The monitor is built on SKY130 (sky130A devices and sky130_fd_sc_hd cells). Every figure in this datasheet names the run that made it and says whether it comes from the schematic, the extracted layout or the model. The runs are named in `Runs`_ at the end. A few records were not run again on the revised comparator, and their figures are labelled as those of the landed comparator, the one before commit 5e8b601.
 
 Block diagram
 -------------
@@ -31,7 +31,7 @@ Every block but the Schmitt detector runs from V_STORE. The Schmitt detector run
    * - Block
      - Topology
    * - Comparator (haztrip_comparator)
-     - StrongARM latch with NMOS inputs, whose offset is programmed by binary-sized input units. The units are low-threshold devices (nfet_01v8_lvt, W = 1 um, L = 2 um), each behind its own source switch. The sense side (gates on V_EH) holds a 216.8 um base and code units of 1, 2, 4 and 8. The reference side (gates on V_STORE) holds a 128.7 um base, a partner three units wide for every code unit, which conducts while its bit is low, and binary trim units (0.84 um) of 1 to 32. Every switch line is driven inside the block by an inverter sized with the switches on its line. The comparator is drawn in a common-centroid array with dummies and a substrate ring.
+     - StrongARM latch with NMOS inputs, whose offset is programmed by binary-sized input units. The units are low-threshold devices (nfet_01v8_lvt, W = 1 um, L = 2 um), each behind its own source switch. The sense side (gates on V_EH) holds a 196.2 um base (24 base units of 8.05 um and three units) and code units of 1, 2, 4 and 8. The reference side (gates on V_STORE) holds a 116.7 um base (14 base units and four units), a partner three units wide for every code unit, which conducts while its bit is low, and binary trim units (0.95 um) of 1 to 32. Every code and trim switch line is driven inside the block by a NAND of its bit and clk, sized with the switches on its line, so that every unit is on while clk is low, and a PMOS holds the common source at V_STORE through precharge. Every PMOS but the always-on base pull-ups is 0.3 um long, which keeps the leakage low when hot. The comparator is drawn in a common-centroid array with dummies and a substrate ring.
    * - Output latch (haztrip_latch)
      - Identical inverters on both precharged comparator outputs, then a NOR set-reset latch, so that the comparator sees the same load in either state and the decision holds through precharge.
    * - Schmitt detector (haztrip_schmitt)
@@ -126,11 +126,11 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - Clock
-     - periods of 1 us (trip benches), 10 us (system bench) and 1 ms (current bench) are simulated. The high time must exceed the decision time, and the code must settle in the low time. The comparator draws its current only at the edges. The trips are measured with decisions 1 us apart, and 1 ms after a decision they sit higher (see `Known limits`_).
+     - periods of 1 us (trip benches), 10 us (system bench) and 1 ms (current bench) are simulated. The high time must exceed the decision time, and the code must settle in the low time. The low time must be at least 200 ns, because at slow the comparator's drains take about 150 ns to settle within 10 mV of V_STORE after clk falls (design review, finding 46). The comparator draws its current only at the edges. The trips are measured with decisions 1 us apart, and 1 ms after a decision they sit higher (see `Known limits`_).
    * - Source impedance at veh
      - the benches drive veh through 10 kOhm with 1 nF at the pin, and vstore through 10 Ohm with 100 nF
    * - Pin drivers
-     - clk, code and trim are driven by sky130_fd_sc_hd cells powered from V_STORE. A buf_2 or an inv_1 on the code and trim pins moves a trip by 0.13 mV or less (pin-driver record in the design notes, schematic).
+     - clk, code and trim are driven by sky130_fd_sc_hd cells powered from V_STORE. The benches drive clk through a sky130_fd_sc_hd__buf_2, and no other clk driver was simulated (see `Known limits`_). A buf_2 or an inv_1 on the code and trim pins moved a trip by 0.13 mV or less on the landed comparator (pin-driver record in the design notes, schematic).
 
 Operation
 ---------
@@ -163,18 +163,54 @@ A search that ends at code r takes r + 3 cycles from the falling edge that saw s
 Trimming at test
 ----------------
 
-Each part is trimmed once, at one code, with the trim word on its pins. The trim units sit on the reference side, so a larger word lowers every trip, by about 2.1 mV a word at typical. The benches trim as follows, and you can do the same at test:
+Each part is trimmed once, at one code, with the trim word on its pins. The trim units sit on the reference side, so a larger word lowers every trip, by about 2.3 mV a word at typical. The benches trim as follows, and you can do the same at test:
 
 1. Hold V_STORE at its test level, set force high with code_in = 8, and apply V_EH = V_STORE − 100 mV.
 2. Search the word by successive approximation over the 64 words on the answer of above at that headroom, until two adjacent words bracket the 100 mV target. If every word answers alike, the target lies beyond the trim span and the search ends at word 0 or 63.
 3. Find the code-8 trip at each of the two words, by stepping the headroom, and keep the word whose trip lies nearer 100 mV. This halves the residual against stopping on one side.
 
-The specification's trimmed rows are judged with the word searched at each corner and mismatch sample, as a part trimmed at its own operating point would be. A part trimmed once and then used over the whole supply and temperature range drifts further. The model puts that drift at up to 23.9 mV at code 15 at 1.98 V and 70 C at typical process for a part trimmed at 1.8 V and 27 C (drift record, model characterised on the extracted comparator), so a trim at one condition does not hold the 20 mV error over the whole range today. See `Known limits`_.
+The specification's trimmed rows are judged with the word searched at each corner and mismatch sample, as a part trimmed at its own operating point would be. A part trimmed once and then used over the whole supply and temperature range drifts further, and the single-trim row judges that case. The trimonce bench searches the word at code 8 at 27 C and 1.8 V on the corner's process, holds it, and finds the 16 trips at the corner's own supply and temperature in the same simulation, for 8 mismatch samples at slow (1.62 V, 0 C) and fast (1.98 V, 70 C). The worst errors are 24.37 mV at slow and 27.59 mV at fast (run haztrip, trimonce bench, comparator extracted), against the 20 mV limit, so a trim at one condition does not hold the 20 mV error over the whole range today. The row is not met and is listed as pending.
+
+The trim-once record runs the same bench with nominal devices at the four extremes of supply and temperature on each process:
+
+.. list-table:: Single-trim error with nominal devices, trimmed at 27 C and 1.8 V (trim-once record, comparator extracted)
+   :header-rows: 1
+
+   * - Process
+     - 1.62 V, 0 C (mV)
+     - 1.62 V, 70 C (mV)
+     - 1.98 V, 0 C (mV)
+     - 1.98 V, 70 C (mV)
+     - Word
+     - Mean step at 27 C, 1.8 V (mV)
+   * - tt
+     - 24.5
+     - 5.0
+     - 3.3
+     - 20.2
+     - 33
+     - 9.77
+   * - ss
+     - 23.8
+     - 10.4
+     - 5.0
+     - 18.8
+     - 33
+     - 9.43
+   * - ff
+     - 19.1
+     - 2.5
+     - 6.0
+     - 25.9
+     - 32
+     - 9.89
+
+The mean step at 27 C and 1.8 V lies within -3.4% and +1.3% of typical, so the trim takes out the process, and the error comes from the step's change with supply and temperature. Against its value at 27 C and 1.8 V, the step moves by -12% to -15% at 1.62 V and 0 C and by +14% to +15% at 1.98 V and 70 C, where supply and temperature pull the same way, and by 4% or less where they pull apart. See `Known limits`_.
 
 Electrical characteristics
 --------------------------
 
-The table gives every row of the specification with its limit and its figure at the three corners of the specification: tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low). Every figure comes from run haztrip (see `Runs`_), with the comparator extracted from its layout and the latch, Schmitt detector, level shifter and kit cells as schematics, unless the row says otherwise. A row with mismatch gives the worst of its 8 fixed-seed samples. Trips are found by successive approximation to 0.2 mV, and over the trim words to 0.4 mV.
+The table gives every row of the specification with its limit and its figure at the three corners of the specification: tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low). Every figure comes from run haztrip (see `Runs`_), with the comparator extracted from its layout and the latch, Schmitt detector, level shifter and kit cells as schematics, unless the row says otherwise. A row with mismatch gives the worst of its 8 fixed-seed samples. Trips are found by successive approximation to 0.2 mV on the trip bench, 0.4 mV over the trim words, 0.8 mV on the trimmed and single-trim curves and 1.6 mV on the untrimmed curves. Every row is met except the single-trim row, which is listed as pending, so run haztrip ended SIGNOFF OPEN.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -188,51 +224,57 @@ The table gives every row of the specification with its limit and its figure at 
      - Source
    * - Smallest trip step (mV), monotonic
      - 5 min
-     - 8.53
-     - 7.32
-     - 10.67
+     - 9.34
+     - 7.37
+     - 10.16
      - trip bench, word 32
    * - Largest trip step (mV)
      - 15 max
-     - 11.31
-     - 9.67
-     - 13.41
+     - 11.07
+     - 8.83
+     - 12.64
      - trip bench, word 32
    * - Trip error after trim (mV), 8 samples
      - 20 max
-     - 3.56
-     - 13.20
-     - 15.51
+     - 4.09
+     - 18.24
+     - 13.75
      - trim bench, word searched at each corner and sample
+   * - Trip error, trimmed once (mV), 8 samples
+     - 20 max, slow and fast
+     -
+     - 24.37
+     - 27.59
+     - trimonce bench, word searched at code 8 at 27 C and 1.8 V. Not met, pending.
    * - Trip error untrimmed (mV), 8 samples (stretch)
      - 30 max, tt
-     - 22.04
+     - 16.14
      -
      -
      - untrimmed bench, word 32
    * - Trip error untrimmed (mV), nominal devices
      - none
-     - 16.66
-     - 14.12
-     - 47.23
+     - 4.41
+     - 21.89
+     - 26.32
      - trip bench, word 32, read against 20 + 10 code mV
    * - Trim span below word 32 (mV)
      - 40 min
-     - 63.53
-     - 50.73
-     - 79.47
+     - 67.39
+     - 52.78
+     - 79.88
      - trimrange bench, code 8
    * - Trim span above word 32 (mV)
      - 40 min
-     - 71.67
-     - 56.34
-     - 94.04
+     - 77.01
+     - 62.95
+     - 96.09
      - trimrange bench, code 8
    * - Largest trim step (mV)
      - 5 max
-     - 2.83
-     - 2.15
-     - 3.45
+     - 3.00
+     - 2.45
+     - 4.17
      - trimrange bench, code 8
    * - Schmitt rising trip (V)
      - 0.40 to 0.65
@@ -249,12 +291,12 @@ The table gives every row of the specification with its limit and its figure at 
    * - Decision time at 5 mV (ns)
      - 1000 max, slow
      -
-     - 3.17
+     - 4.31
      -
-     - decision bench (run comparator on Magic's own extraction: 3.21)
+     - decision bench (run comparator on Magic's own extraction: 4.44)
    * - V_STORE current at 1 kHz (nA)
      - 60 max, tt
-     - 27.6
+     - 19.6
      -
      -
      - current bench, whole analog top
@@ -266,7 +308,7 @@ The table gives every row of the specification with its limit and its figure at 
      - system bench, with the search in d_cosim
    * - Model against transistors (mV)
      - 4 max, tt
-     - 1.73
+     - 1.37
      -
      -
      - model bench, model against the extracted comparator
@@ -295,7 +337,7 @@ The table gives every row of the specification with its limit and its figure at 
      - 0.27
      - flow bench, OpenSTA at the slow and fast libraries
 
-In the last row, slow and fast are the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries, and the worst slack at both is hold. The worst setup slack is 37.4 ns at slow against the 100 ns clock.
+In the single-trim row, slow and fast stand for the supply and temperature of those corners (1.62 V and 0 C, 1.98 V and 70 C) on the ss and ff processes, after a trim at 27 C and 1.8 V on the same process. In the last row, slow and fast are the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries, and the worst slack at both is hold. The worst setup slack is 37.4 ns at slow against the 100 ns clock.
 
 Further figures from the same run:
 
@@ -309,25 +351,40 @@ Further figures from the same run:
      - fast
      - Source
    * - Mean step, code 0 to 15 (mV)
-     - 10.04
-     - 8.49
-     - 12.09
+     - 9.80
+     - 8.19
+     - 11.47
      - trip bench, word 32
    * - Bow against the line through codes 0 and 15 (mV)
-     - 1.69
-     - 2.09
-     - 2.14
+     - 1.23
+     - 0.75
+     - 1.92
      - trip bench
    * - Trim word found at code 8, nominal devices
-     - 39
-     - 34
-     - 44
+     - 33
+     - 27
+     - 37
      - system bench
    * - Trim words found over the 8 samples
-     - 37 to 42
-     - 32 to 37
-     - 42 to 46
+     - 32 to 38
+     - 26 to 32
+     - 36 to 42
      - trim bench
+   * - Trim words found at 27 C and 1.8 V over the 8 samples
+     -
+     - 32 to 37
+     - 31 to 36
+     - trimonce bench
+   * - Mean step at 27 C and 1.8 V over the 8 samples (mV)
+     -
+     - 9.18 to 9.48
+     - 9.66 to 9.98
+     - trimonce bench
+   * - Mean step at the corner's supply and temperature over the 8 samples (mV)
+     -
+     - 7.83 to 8.23
+     - 11.18 to 11.64
+     - trimonce bench
    * - Schmitt falling trip (V)
      - 0.485
      - 0.451
@@ -339,7 +396,7 @@ Further figures from the same run:
      - 29.6
      - schmitt bench, schematic
    * - Decision time at 5 mV (ns)
-     - 2.31
+     - 2.95
      -
      -
      - model bench
@@ -354,7 +411,7 @@ Further figures from the same run:
 
 .. figure:: trim_curve.png
 
-   The code-8 trip against the trim word (run haztrip, trimrange bench, comparator extracted). Every step is under 3.5 mV, and each corner reaches 100 mV well inside the range.
+   The code-8 trip against the trim word (run haztrip, trimrange bench, comparator extracted). Every step is under 4.2 mV, and each corner reaches 100 mV well inside the range, between words 27 and 38.
 
 .. figure:: schmitt_transfer.png
 
@@ -363,14 +420,14 @@ Further figures from the same run:
 Supply current and area
 -----------------------
 
-The analog top (comparator, latch, Schmitt detector and level shifter) draws 27.6 nA on average from V_STORE at 1 kHz decisions, with ls_en strobed as the search does and a headroom of 95 mV, at typical and 27 C (run haztrip, current bench, comparator extracted). The Schmitt detector draws its current from V_EH, not from the store. At ff, 1.98 V and 70 C the monitor leaks about 1 uA from V_STORE (1038 nA, crossings record, schematic), which the specification's current row, set at typical, does not judge.
+The analog top (comparator, latch, Schmitt detector and level shifter) draws 19.6 nA on average from V_STORE at 1 kHz decisions, with ls_en strobed as the search does and a headroom of 95 mV, at typical and 27 C (run haztrip, current bench, comparator extracted). The Schmitt detector draws its current from V_EH, not from the store. At ff, 1.98 V and 70 C the same bench gives 39.8 nA (development run build/dev/ax/current_fast, comparator extracted). The specification's current row is set at typical and does not judge that figure, and CI does not run it.
 
-The drawn comparator, with its arrays, drivers, tail, integration capacitors and latch pair, covers 11,465 um2 and carries 2765 fF of extracted wiring capacitance (run comparator). Zero DRC errors were found in the kit's KLayout deck and in Magic's rules, and its layout matches its schematic (run comparator). The output latch, Schmitt detector and level shifter are not drawn yet. The placed and routed search logic covers 1174 um2 of cells in a 90 um by 90 um die (flow bench).
+The drawn comparator, with its arrays, drivers, tail, integration capacitors and latch pair, covers 9,383.4 um2 and carries 2173 fF of extracted wiring capacitance (run comparator). Zero DRC errors were found in the kit's KLayout deck and in Magic's rules, and its layout matches its schematic, with 382 devices and 16 ports (run comparator). The output latch, Schmitt detector and level shifter are not drawn yet. The placed and routed search logic covers 1174 um2 of cells in a 90 um by 90 um die (flow bench).
 
 Noise
 -----
 
-The comparator's input-referred noise at the code-8 trip is about 123 uV (1 sigma) at typical and 98 uV at slow, which spreads the trip by about 0.12 mV and 0.10 mV (1 sigma). These figures are an estimate from a .noise analysis of the integration phase held still, combined with the integration time measured from a transient, and not a periodic noise analysis, which ngspice does not have. They leave out the noise of the latch during regeneration, which may be of the same order. The method and its assumptions are in the noise record (``make noise``, run on the working tree of commit d7a82f4, comparator extracted). A decision 5 mV from the trip, as in the decision-time row, is about 40 sigma away.
+The noise record was not run again on the revised comparator, so no noise figure of the present input stage is available. For the landed comparator (common source floating through precharge, inverter line drivers, 0.15 um PMOS) the input-referred noise at the code-8 trip was estimated at about 123 uV (1 sigma) at typical and 98 uV at slow, which spreads the trip by about 0.12 mV and 0.10 mV (1 sigma). These figures are an estimate from a .noise analysis of the integration phase held still, combined with the integration time measured from a transient, and not a periodic noise analysis, which ngspice does not have. They leave out the noise of the latch during regeneration, which may be of the same order. The method and its assumptions are in the noise record (``make noise``, run on the working tree of commit d7a82f4, landed comparator extracted). On the landed comparator a decision 5 mV from the trip, as in the decision-time row, was about 40 sigma away.
 
 Model
 -----
@@ -383,7 +440,7 @@ model/haztrip_model.sv is a real-number SystemVerilog model of the comparator wi
 
 where b_i are the bits of c and P(c) is the sum of 2^(i+j) over the pairs i < j of set bits. At every rising clock edge the model compares V_STORE − V_EH with the trip, and above takes the answer DECISION_NS later and holds it. eh_ok follows V_EH against a rising and a falling Schmitt trip while ls_en is high, and is low otherwise. An unknown code or trim bit gives an unknown decision.
 
-The parameters come from block simulations at one corner. The model bench takes them from the trips of codes 0, 1, 2, 4, 8 and 15 at word 32, the code-8 trips at words 24 and 40, the decision time and the Schmitt trips, runs the model in Icarus on them, and compares its 16 trips with the 16 transistor trips of the same run. The defaults in the model file are those of the model bench at typical:
+The parameters come from block simulations at one corner. The model bench takes them from the trips of codes 0, 1, 2, 4, 8 and 15 at word 32, the code-8 trips at words 24 and 40, the decision time and the Schmitt trips, runs the model in Icarus on them, and compares its 16 trips with the 16 transistor trips of the same run. For the revised comparator at typical it gives:
 
 .. list-table:: Model parameters at typical (run haztrip, model bench, comparator extracted)
    :header-rows: 1
@@ -391,50 +448,52 @@ The parameters come from block simulations at one corner. The model bench takes 
    * - Parameter
      - Value
    * - OFFSET_MV
-     - 34.783
+     - 24.243
    * - WEIGHT0_MV … WEIGHT3_MV
-     - 11.306, 20.753, 41.126, 80.548
+     - 10.151, 20.162, 39.027, 78.815
    * - BOW_MV
-     - -3.175
+     - -1.183
    * - TRIM_STEP_MV
-     - 2.128
+     - 2.311
    * - DECISION_NS
-     - 2.313
+     - 2.952
    * - SCHMITT_RISE_V, SCHMITT_FALL_V
      - 0.5235, 0.4850
 
-The model's trips lie within 1.73 mV of the transistors' at every code (code 11 is the worst), against the 4 mV of the specification. They agree exactly at codes 0, 1, 2, 4, 8 and 15, because those codes set the parameters. The model's code-8 trips at words 24 and 40 lie 0.44 mV under the transistors' (run haztrip, model bench). The logic bench runs haztrip_search around the model with these defaults.
+The model's trips lie within 1.37 mV of the transistors' at every code (code 11 is the worst), against the 4 mV of the specification. They agree exactly at codes 0, 1, 2, 4, 8 and 15, because those codes set the parameters. The model's code-8 trips at words 24 and 40 lie 0.29 mV under the transistors' (run haztrip, model bench).
 
-To model another corner, take the parameters from the model bench or the characterise bench of the drift record at that corner, and pass them as parameter overrides. The drift record (``make drift``) gives them over V_STORE of 1.62, 1.8 and 1.98 V and 0, 27 and 70 C at typical process. The model holds no mismatch, no noise and no dependence on the time since the last decision.
+The defaults in model/haztrip_model.sv are the parameters above, and the logic bench runs haztrip_search around the model with them.
+
+To model another corner, take the parameters from the model bench or the characterise bench of the drift record at that corner, and pass them as parameter overrides. The drift record (``make drift``) gives them over V_STORE of 1.62, 1.8 and 1.98 V and 0, 27 and 70 C at typical process, for the landed comparator. It was not run again on the revised comparator. The model holds no mismatch, no noise and no dependence on the time since the last decision.
 
 Layout
 ------
 
 .. figure:: comparator_layout.png
 
-   The drawn comparator (``make layout-plot``): the common-centroid array of sense, partner and trim units with dummies at the row ends, the switch-line drivers, the tail, the integration capacitors and the latch pair, inside a substrate ring.
+   The drawn comparator of commit 5e8b601 (``make layout-plot``, from the layout as drawn): the common-centroid array of sense, partner and trim units with dummies at the row ends, the switch-line drivers, the tail, the integration capacitors and the latch pair, inside a substrate ring.
 
 layout/comparator.tcl draws the comparator in Magic from the kit's device generators. Every unit group is mirrored through the array centre, the trim units are spread across it, and the mirrored nets are wired alike, so outp and outn carry the same wiring capacitance to within 0.1 fF. Pins are labelled on metal in the top cell with the names of the schematic's ports.
 
 Known limits
 ------------
 
-The rows of the specification are met at its three corners with the trim searched at each one. The following limits of the design are known and open.
-
-Step drift over the corners
-   The mean step is 8.49 mV at slow and 12.09 mV at fast against 10.04 mV at typical (-15.4% and +20.5%, run haztrip), because the overdrive of the input pair during integration follows V_STORE and the thresholds. After a trim at code 8, codes 0 and 15 keep most of that drift, which is the largest part of the trimmed error at slow and fast (13.2 and 15.5 mV).
+Every row of the specification but the single-trim row is met at its three corners, with the trim searched at each one. The following limits of the design are known and open.
 
 One trim over supply and temperature
-   A part trimmed once at 1.8 V and 27 C, with its word then held, has trip errors of up to 23.9 mV at code 15 at 1.98 V and 70 C, and up to 15.5 mV at 1.62 V and 0 C, at typical process (drift record, model characterised on the extracted comparator). If you trim once at test, the 20 mV limit holds only over part of the supply and temperature range today.
+   A part trimmed once at 27 C and 1.8 V, with its word then held, misses the 20 mV limit at the supply and temperature extremes. Over 8 mismatch samples the worst error is 24.37 mV at slow and 27.59 mV at fast (run haztrip, trimonce bench, comparator extracted). With nominal devices it reaches 24.5 mV at tt, 1.62 V and 0 C, and 25.9 mV at ff, 1.98 V and 70 C (trim-once record, comparator extracted). The trip scale follows V_STORE through the overdrive of the input pair, and no term of the input stage holds it flat without a reference generator (Comparator input stage, section What stays unmet). If you trim once at test, the 20 mV limit holds only over part of the supply and temperature range today.
+
+Step drift over the corners
+   The mean step is 8.19 mV at slow and 11.47 mV at fast against 9.80 mV at typical (-16.4% and +17.0%, run haztrip), outside the +-15% step-drift budget, because the overdrive of the input pair during integration follows V_STORE and the thresholds. After a trim at code 8, codes 0 and 15 keep most of that drift, which is the largest part of the trimmed error at slow and fast (18.2 and 13.8 mV, both at code 0).
 
 Trip that depends on the time since the last decision
-   The trips are measured with decisions 1 us apart. After a longer pause the common source and the sources of off units drift through the precharge. At 1 kHz, a trip found 1 ms after an above decision lies 0.58, 1.72 and 6.75 mV above the trip 1 us after one at codes 0, 8 and 15 at typical, 0.54, 1.17 and 1.95 mV at slow and 0.54, 2.96 and 6.35 mV at fast (decision-rate record, comparator extracted). Add this shift to the trip error when the monitor decides at 1 kHz.
+   The trips are measured with decisions 1 us apart. Through precharge the common source is held at V_STORE, but each unit source floats about a threshold below its gate and charges up slowly through its input device, because an NMOS switch with its gate at V_STORE cannot pass V_STORE. At 1 kHz, a trip found 1 ms after an above decision lies 1.13, 1.32 and 3.04 mV above the trip 1 us after one at codes 0, 8 and 15 at typical, 0.90, 4.25 and 4.92 mV at slow and 1.95, 6.21 and 7.77 mV at fast (decision-rate record, comparator extracted), against a budget of 1 mV. Add this shift to the trip error when the monitor decides at 1 kHz.
 
-Leakage when hot
-   At ff, 1.98 V and 70 C the monitor draws about 1 uA from V_STORE (crossings record, schematic).
+Clock driver
+   The benches drive clk through a sky130_fd_sc_hd__buf_2 powered from V_STORE. The clk pin carries the clk inputs of the 14 line NANDs, the tail and five precharge PMOS, about 0.25 to 0.3 pF by hand, and at slow clk reaches 50% 0.93 ns and 90% 2.0 ns after the source edge (design review, finding 43). The trip may depend on the strength of the clk driver. No other driver was simulated, so the figures of this datasheet hold for a buf_2 only.
 
 Area
-   The comparator covers 11,465 um2 against the 4,000 um2 of the plan.
+   The comparator covers 9,383 um2 against the 4,000 um2 area budget.
 
 Runs
 ----
@@ -446,18 +505,24 @@ Runs
    * - Run
      - What it is
    * - haztrip
-     - ``signoff run signoff/haztrip.toml`` in the CI run of commit 70c1b78 on a clean clone (SIGNOFF PASS). The comparator is simulated as extracted from its layout, with wiring capacitance and parallel fingers merged by layout/extract.tcl. The latch, Schmitt detector, level shifter and kit cells are schematics. Mismatch rows use 8 fixed-seed samples.
+     - ``signoff run signoff/haztrip.toml`` in the CI run of commit 5e8b601 on a clean clone, on six cores (SIGNOFF OPEN, with trip_error_once the only open row, listed as pending). The comparator is simulated as extracted from its layout, with wiring capacitance and parallel fingers merged by layout/extract.tcl. The latch, Schmitt detector, level shifter and kit cells are schematics. Mismatch rows use 8 fixed-seed samples.
    * - comparator
      - ``signoff run signoff/comparator.toml`` in the same CI run (SIGNOFF PASS): DRC, LVS, Magic's own extraction and the decision time on it.
    * - flow bench, logic bench
      - the flow and logic benches of run haztrip
-   * - drift record
-     - ``make drift`` commands on the working tree of commit 92bbb4e with the model and its benches (doc/model_drift.rst), model characterised on the extracted comparator at typical process
-   * - noise record
-     - ``make noise`` commands on the working tree of commit d7a82f4 with the noise bench (doc/noise.rst), comparator extracted
+   * - trim-once record
+     - ``make trim-once`` job lines through records/sim.sh into build/records/trim-once, the trimonce bench with nominal devices at 1.62 and 1.98 V and 0 and 70 C on each process (Comparator input stage, section The stage that was kept, doc/input_stage.rst), comparator extracted
    * - decision-rate record
-     - ``make decision-rate`` commands on the working tree of commit 19183f1 with the decision-rate bench (doc/decision_rate.rst), comparator extracted
+     - ``make decision-rate`` job lines through records/sim.sh into build/records/decision-rate on the working tree of commit 5e8b601 with the decision-rate bench (doc/decision_rate.rst), comparator extracted
+   * - build/dev/ax/current_fast
+     - a development run of the current bench of signoff/haztrip.toml at fast (ff, 1.98 V, 70 C), comparator extracted
+   * - drift record
+     - ``make drift`` commands on the working tree of commit 92bbb4e with the model and its benches (doc/model_drift.rst), model characterised on the landed comparator extracted at typical process. Not run again on the revised comparator.
+   * - noise record
+     - ``make noise`` commands on the working tree of commit d7a82f4 with the noise bench (doc/noise.rst), landed comparator extracted. Not run again on the revised comparator.
    * - hysteresis record, crossings record, pin-driver record
      - ``make hysteresis``, ``make crossings`` and ``make pindrivers`` on the schematics of the earlier release, as the design notes and the crossings record say
+
+The trim-once record, the decision-rate record and build/dev/ax/current_fast simulate the same extracted comparator netlist as run haztrip. The landed comparator is the one before commit 5e8b601, unchanged since commit 70c1b78, with its common source floating through precharge, inverter line drivers and 0.15 um PMOS.
 
 The tables behind the plots are in doc/datasheet, written by ``make datasheet DATASHEET_RUN=build/signoff/haztrip DATASHEET_LABEL="..."`` from run haztrip, and the plots are drawn from them by ``make datasheet``.

@@ -1,7 +1,7 @@
 Decision rate
 =============
 
-The comparator's tail switch is off while the clock is low, so the common source and the sources of the off units float through the precharge. They charge up through the input units, ever more slowly, and the level they have reached at the next rising edge takes part in the decision. The trip therefore depends on the time since the last decision. In use the monitor decides at about 1 kHz, while every trip bench probes 1 us after a decision at the same headroom. This record measures the trip 1 ms after an above decision and the trip 1 us after an above decision, at codes 0, 8 and 15 and trim word 32, at the tt, slow and fast corners. The budget is that the two lie within 1 mV of each other (Haztrip architecture, Budgets).
+The comparator's tail switch is off while the clock is low. In the revised comparator a PMOS holds the common source at V_STORE through the precharge and every unit switch is on, but each unit source still floats a threshold below its gate, because an NMOS switch with its gate at V_STORE does not conduct once both its ends are near V_STORE. The unit sources charge up through the input units, ever more slowly, and the level they have reached at the next rising edge takes part in the decision, so the trip depends on the time since the last decision. In use the monitor decides at about 1 kHz, while every trip bench probes 1 us after a decision at the same headroom. This record measures the trip 1 ms after an above decision and the trip 1 us after an above decision, at codes 0, 8 and 15 and trim word 32, at the tt, slow and fast corners. The budget is that the two lie within 1 mV of each other (Haztrip architecture, Budgets).
 
 How the trips are found
 -----------------------
@@ -39,11 +39,11 @@ To try other codes, you can run the bench alone with DECISIONRATE_CODES set to r
 Results
 -------
 
-A run named decision-rate.decisionrate is the run of the decisionrate bench at the corner named, made with the commands of ``make decision-rate`` (into build/dev/rate/records rather than build/records, and without drawing the layout again) from the working tree of commit 19183f1 with this record's bench, configuration entry and report command not yet committed. The comparator was simulated as extracted from its layout, and the latch and kit cells as schematics. All three runs ended and none failed. They ran side by side on the 8-core machine in 8 min 20 s of wall time (7 min 45 s to 8 min 19 s each). The tt and slow runs had been made once before, one at a time from commit ce4da55 with the same circuits, layout and bench, and gave the same figures to the last digit.
+A run named decision-rate.decisionrate is the run of the decisionrate bench at the corner named, made with the job lines of ``make decision-rate`` through records/sim.sh into build/records/decision-rate, on the working tree of commit 5e8b601 with the layout already drawn. The comparator was simulated as extracted from its layout, and the latch and kit cells as schematics. All three runs ended and none failed. They shared the machine with other development simulations.
 
-Every trip is found to 0.05 mV and printed to 1 uV, so a shift is good to about 0.1 mV. A scratch copy of the bench with the time step bounded at 0.1 us, run at code 15 at tt from the same tree (comparator extracted), found 185.304 mV 1 us and 192.058 mV 1 ms after an above decision, a shift of 6.754 mV, so the 0.5 us bound does not move that code's figures.
+Every trip is found to 0.05 mV and printed to 1 uV, so a shift is good to about 0.1 mV.
 
-.. list-table:: Trips after an above decision (decision-rate.decisionrate, comparator extracted, trim word 32, mV of V_STORE - V_EH, each trip to 0.05 mV)
+.. list-table:: Trips after an above decision (decision-rate.decisionrate, revised comparator extracted, trim word 32, mV of V_STORE - V_EH)
    :header-rows: 1
 
    * - Corner
@@ -51,65 +51,67 @@ Every trip is found to 0.05 mV and printed to 1 uV, so a shift is good to about 
      - 1 us after
      - 1 ms after
      - Shift
-     - Within 1 mV
+     - Landed comparator
    * - tt
      - 0
-     - 34.782
-     - 35.364
+     - 24.280
+     - 25.409
+     - 1.129
      - 0.582
-     - yes
    * - tt
      - 8
-     - 115.386
-     - 117.101
+     - 102.995
+     - 104.319
+     - 1.324
      - 1.715
-     - no
    * - tt
      - 15
-     - 185.302
-     - 192.056
+     - 171.064
+     - 174.107
+     - 3.043
      - 6.754
-     - no
    * - slow
      - 0
-     - 34.145
-     - 34.688
+     - 25.253
+     - 26.147
+     - 0.895
      - 0.543
-     - yes
    * - slow
      - 8
-     - 103.026
-     - 104.194
+     - 90.759
+     - 95.013
+     - 4.254
      - 1.168
-     - no
    * - slow
      - 15
-     - 161.586
-     - 163.535
+     - 147.995
+     - 152.913
+     - 4.918
      - 1.949
-     - no
    * - fast
      - 0
-     - 35.918
-     - 36.453
+     - 24.354
+     - 26.303
+     - 1.949
      - 0.535
-     - yes
    * - fast
      - 8
-     - 131.224
-     - 134.179
+     - 114.391
+     - 120.598
+     - 6.207
      - 2.955
-     - no
    * - fast
      - 15
-     - 217.129
-     - 223.480
+     - 196.183
+     - 203.953
+     - 7.769
      - 6.351
-     - no
 
-The quick trips that seed the searches (34.78, 115.49 and 185.31 mV at tt, 34.12, 103.11 and 161.65 mV at slow, 35.86, 131.15 and 217.14 mV at fast) lie within 0.2 mV of the trip bench's figures in run haztrip of the CI run of commit 70c1b78 (comparator extracted). The trip 1 us after an above decision lies within 0.11 mV of the quick trip, which is found to 0.2 mV, at every corner and code, so the headroom of the decision before a probe matters little when the gap is 1 us.
+The last column is the shift of the landed comparator (common source floating, inverter line drivers), from the same record made on the working tree of commit 19183f1, also extracted.
 
 Verdict
 -------
 
-The circuit misses the 1 mV budget. Only code 0 meets it (0.54 to 0.58 mV). At code 8 the trip 1 ms after a decision lies 1.17 to 2.96 mV above the trip 1 us after one, and at code 15 1.95 to 6.75 mV above, so six of the nine codes are over budget. The largest shift is 6.754 mV, at code 15 at tt. The trip always rises with the gap, and by more at the higher codes, where more reference-side partners are off and their floating sources hold more charge. Every trip bench probes 1 us after a decision, so a monitor deciding at 1 kHz after an above decision trips up to 3 mV above their figures at code 8 and up to 7 mV above them at code 15.
+The revised comparator misses the 1 mV budget at eight of the nine codes. Only code 0 at slow meets it (0.90 mV). The largest shift is 7.77 mV, at code 15 at fast, against 6.75 mV at code 15 at tt for the landed comparator. Holding the common source at V_STORE lowered the shift at code 15 at tt and raised it at slow and fast, because the unit sources, not the common source, carry the charge that depends on the gap. Every trip bench probes 1 us after a decision, so a monitor deciding at 1 kHz after an above decision trips up to about 6 mV above their figures at code 8 and up to about 8 mV above them at code 15.
+
+Two other topologies were simulated on copies of the schematic. With every switch moved from the source to the drain of its unit, the trip 70 us after a decision lay 0.56, 1.03 and 0.56 mV above the quick trip at codes 0, 8 and 15 at fast (design notes, trip that rises with the time since the last decision). With the units switched by their gates, so that every source sits on the precharged common source, the 1 ms trip lay within 0.23 mV of the 1 us trip at codes 0, 8 and 15 at tt (run build/dev/gate/g8_rate_tt, schematic), but the trip scale then followed the line drivers' strength and the part missed the single trim by more (doc/input_stage.rst). Neither was kept.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry below is a failure met while the schematics were designed, with its cause and the fix that was kept. The figures come from ngspice runs of the schematics at the typical corner unless a corner is named. Runs that were made outside the benches (single-code trip searches and static sweeps with the clock held high) are described as such. A run named haztrip.sim.BENCH is ``signoff sim signoff/haztrip.toml BENCH`` at the corner named, made on the circuits of this release before the seeded search windows were narrowed to their present widths (a change of 0.2 mV or less in a trip).
+Each entry below is a failure met while the schematics were designed, with its cause and the fix that was kept. The figures come from ngspice runs of the schematics at the typical corner unless a corner is named. Runs that were made outside the benches (single-code trip searches and static sweeps with the clock held high) are described as such. A run named haztrip.sim.BENCH is ``signoff sim signoff/haztrip.toml BENCH`` at the corner named, made on the circuits of the landed comparator before the seeded search windows were narrowed to their present widths (a change of 0.2 mV or less in a trip).
 
 Comparator
 ----------
@@ -147,7 +147,7 @@ Drift against the latch and switch sizes
    8/0.3, 2/0.3, wire loads             9.06       10.99    13.32      -17.5%  +21.2%
    4/0.6, 2/0.3, wire loads             9.48       11.69    14.25      -18.9%  +21.9%
    2/0.3, 2/0.3                         8.38       9.99     11.98      -16.1%  +19.9%
-   8/0.3, 16/0.3 (this release)         8.27       10.00    12.06      -17.3%  +20.6%
+   8/0.3, 16/0.3 (landed)               8.27       10.00    12.06      -17.3%  +20.6%
    8/0.3, 32/0.3                        8.25       9.96     12.02      -17.2%  +20.6%
    8/0.3, 16/0.3, switches half width   8.64       10.74    13.30      -19.5%  +23.9%
    8/0.3, 16/0.3, switches twice width  7.66       9.16     11.25      -16.4%  +22.8%
@@ -343,4 +343,4 @@ Trip that rises with the time since the last decision
 
    One change was tried on a copy of the schematic: every switch moved from the source to the drain of its unit, so that the source of every unit stays on the common source and an off unit's floating node gives its charge to the common source, not to a drain. At fast the trip 70 us after a decision then lay 0.56, 1.03 and 0.56 mV above the quick trip at codes 0, 8 and 15, against -0.33, 2.30 and 5.44 mV (hysteresis bench at fast, codes 0, 8 and 15, schematic). The same copy had steps of 5.9 to 7.2 mV and a bow of 2.5 mV at typical, with code 8 at 75.6 mV at word 32 (trip bench at tt), because the switches no longer degenerate the units. The bases must be sized again for that circuit, and the layout wired again, so the change is not in this release.
 
-   Measured 1 ms after an above decision against 1 us after one (decision-rate record, comparator extracted, trim word 32), the trip rises by 0.58, 1.72 and 6.75 mV at codes 0, 8 and 15 at typical, 0.54, 1.17 and 1.95 mV at slow and 0.54, 2.96 and 6.35 mV at fast, against the plan's 1 mV, so six of the nine codes miss it. The cause is the one above, and it is not fixed in this release. Precharging those nodes, or moving the switches to the drains as tried on the copy, would need the step budget checked again.
+   Measured 1 ms after an above decision against 1 us after one (decision-rate record, comparator extracted, trim word 32), the trip rises by 0.58, 1.72 and 6.75 mV at codes 0, 8 and 15 at typical, 0.54, 1.17 and 1.95 mV at slow and 0.54, 2.96 and 6.35 mV at fast, against the plan's 1 mV, so six of the nine codes miss it. These figures are those of the landed comparator. The revised input stage holds the common source at V_STORE through precharge but not the unit sources (see Revised input stage above), and its own figures, up to 7.77 mV at code 15 at fast, are in doc/decision_rate.rst.

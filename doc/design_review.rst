@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 27 were met while the corners and mismatch were closed and the comparator was drawn. Findings 28 to 32 come from a review of the drawn comparator, by reading it and by short runs on copies of it, and findings 33 to 37 from a review of the plan to revise its input stage, by hand. The figures in their rows come from the project's own benches and records, not from the review runs, and a row says so where a figure was not measured again. Finding 38 was met by running the README's commands on a fresh clone. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Unless a row says extracted, its haztrip.sim figures come from the schematic with 8 um base units, made before the base units were widened to 8.91 um for the drawn comparator. Run haztrip in the README has the figures of this release, with the comparator extracted.
+The plan was reviewed before any circuit was designed, by working concrete cases through it and recomputing its budgets (findings 1 to 9). The first circuit was reviewed after it ran, from its netlists, its bench logs and short runs of its benches on copies of it (findings 10 to 17). Findings 18 to 27 were met while the corners and mismatch were closed and the comparator was drawn. Findings 28 to 32 come from a review of the drawn comparator, by reading it and by short runs on copies of it, and findings 33 to 37 from a review of the plan to revise its input stage, by hand. The figures in their rows come from the project's own benches and records, not from the review runs, and a row says so where a figure was not measured again. Finding 38 was met by running the README's commands on a fresh clone. Findings 39 to 47 come from a review of the revised input stage by a reviewer who had no part in its design, by hand cases and short runs of decks of the review's own on the schematic with nominal devices (run folders under build/dev/review/). That review ended after the stage had been built, not before. Each finding below gives the failing case, its severity, what was done and the bench or test that now covers it. No limit of the specification was eased. Figures named haztrip.sim.BENCH come from ``signoff sim signoff/haztrip.toml BENCH`` on the schematics of this release, at the corner named. Figures named haztrip_records.BENCH and crossings.BENCH come from the record targets outside CI (design notes and the crossings record). Unless a row says extracted, its haztrip.sim figures come from the schematic with 8 um base units, made before the base units were widened to 8.91 um for the drawn comparator. Run haztrip in the README has the figures of this release, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -155,50 +155,95 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 28
      - A part trimmed once misses the limit at the supply extremes. The trim bench searches the word again at every corner, but a power manager sets it once at test while V_STORE moves from 1.62 to 1.98 V and the temperature from 0 to 70 C.
      - high
-     - Not fixed. Re-measured with the model characterised on the extracted comparator at typical process: a part trimmed at 1.8 V and 27 C (word 39) reaches 23.9 mV at code 15 at 1.98 V and 70 C and -15.5 mV at 1.62 V and 0 C, because the span from code 0 to code 15 is 135.5 mV at 1.62 V and 0 C and 173.1 mV at 1.98 V and 70 C. The fix needs an input stage whose overdrive V_STORE does not set, and trip_error_once stays in signoff/pending.
-     - drift record (``make drift``, doc/model_drift.rst)
+     - Not fixed. The trimonce bench now trims at code 8 at 27 C and 1.8 V and judges the 16 trips at the corner's own supply and temperature in the same run, with 8 samples at slow and fast (row trip_error_once). With nominal devices the revised comparator ends 23.83 mV off at slow and 25.90 mV at fast, and up to 24.48 mV at tt, 1.62 V, 0 C (trim-once record, extracted, doc/input_stage.rst). The process part is small (step at 27 C and 1.8 V within -3.4% and +1.3% of typical), and g spans -15% to +15%. Four attempts were recorded without reaching the limit, and trip_error_once stays in signoff/pending.
+     - trimonce bench (trip_error_once, 8 samples at slow and fast); trim-once record (``make trim-once``)
    * - 29
-     - The trip depends on the decision rate. The benches probe 1 us after a decision, and the monitor decides at about 1 kHz, so the common source and the sources of off units drift for a whole millisecond of precharge.
+     - The trip depends on the decision rate. The benches probe 1 us after a decision, and the monitor decides at about 1 kHz.
      - high
-     - Not fixed. Re-measured on the extracted comparator at trim word 32, the trip 1 ms after an above decision lies 0.58, 1.72 and 6.75 mV above the trip 1 us after one at codes 0, 8 and 15 at typical, 0.54, 1.17 and 1.95 mV at slow and 0.54, 2.96 and 6.35 mV at fast, so six of the nine codes miss the plan's 1 mV. The fix needs internal nodes that start every decision from the same precharged state, which changes the topology, and decision_history stays in signoff/pending.
+     - Not fixed. The revised comparator holds the common source at V_STORE through precharge, but the unit sources still float a threshold below their gates, because an NMOS switch with its gate at V_STORE cannot pass V_STORE. Re-measured on the revised comparator extracted, the trip 1 ms after an above decision lies 1.13, 1.32 and 3.04 mV (tt), 0.90, 4.25 and 4.92 mV (slow) and 1.95, 6.21 and 7.77 mV (fast) above the 1 us trip at codes 0, 8 and 15. Switches at the drains and units switched by their gates each came within about 1 mV at one corner on the schematic, and neither was kept (doc/decision_rate.rst, doc/input_stage.rst). decision_history stays in signoff/pending.
      - decision-rate record (``make decision-rate``, doc/decision_rate.rst); decision_history in signoff/pending
    * - 30
-     - CI out of reach of a two-core machine. Adding the model, logic and flow benches and a fault raises the CPU time of CI.
+     - CI out of reach of a two-core machine. Adding the model, logic, flow and single-trim benches raises the CPU time of CI.
      - medium
-     - The CI run of commit 70c1b78 took 1884 s on 8 cores with 10,638 s (177 min) of CPU, and the README gives the time of every bench's runs. Pinned to two cores, the CI run of commit 38a3212 took 4967 s (82.8 min) with 9,666 s of CPU, on a machine loaded by other runs. That is under the plan's 90 minutes and over the 60 aimed for, and ci_time stays in signoff/pending.
-     - wall and CPU time of .ci/run, in the README
+     - Every bench has a CPU budget in doc/ci_budget.rst and the README, about 157 CPU minutes in all. A probe guides the step for 8 ns after each rising edge instead of 12 and stops 40 ns after the read edge, with 0.85 of the time points and the same trips to 0.06 mV. The trimmed and single-trim curves are resolved to 0.8 mV and the untrimmed one to 1.6 mV, each a tenth or less of its margin, and the trim words' bracketing trips to 0.5 mV in a 4 mV window. Dropping coupling capacitors below 0.1 or 0.5 fF moved trips by up to 2.1 mV and saved no time point, so the extraction keeps them all. The clean-clone CI of commit 5e8b601 pinned to two cores took 93.0 minutes (181 CPU minutes), side by side with a run pinned to the other six cores for its first 44 minutes, which is under the 120 minutes after which CI does not land but over the plan's 90, so ci_time stays in signoff/pending.
+     - wall and CPU time of .ci/run pinned to two cores, in the README
    * - 31
-     - About 1 uA from V_STORE when hot. At ff, 1.98 V and 70 C the monitor draws 1038 nA (crossings record, schematic), and the current row is judged at typical only.
+     - About 1 uA from V_STORE when hot. At ff, 1.98 V and 70 C the monitor drew 1038 nA (crossings record, schematic), and the current row is judged at typical only.
      - medium
-     - Not fixed and not re-measured on the extracted comparator. store_leakage_hot stays in signoff/pending against the plan's 200 nA.
-     - ``make crossings``
+     - Fixed. The draw was the off-leakage of the 0.15 um long line-driver PMOS (about 24 nA per um at ff and 70 C), not the tail (27 pA). Every PMOS of the comparator but the always-on base pull-ups is now 0.3 um long, and the current bench at fast gives 39.8 nA with the revised comparator extracted (run build/dev/ax/current_fast), under the plan's 200 nA.
+     - current bench at fast (development run); design notes, driver PMOS leak at ff and 70 C
    * - 32
      - No noise figure. No bench estimated the comparator's input-referred noise at the trip.
      - low
-     - The noise record estimates it from .noise of the integration phase held still and the integration time of a transient: about 123 uV (1 sigma) at typical and 98 uV at slow at the code-8 trip, which spreads the trip by about 0.12 and 0.10 mV. It is stated as an estimate in the datasheet.
-     - noise record (``make noise``, doc/noise.rst), extracted comparator
+     - The noise record estimates it from .noise of the integration phase held still and the integration time of a transient: about 123 uV (1 sigma) at typical and 98 uV at slow at the code-8 trip of the landed comparator, which spreads the trip by about 0.12 and 0.10 mV. It is stated as an estimate in the datasheet. The record was not run again on the revised comparator.
+     - noise record (``make noise``, doc/noise.rst)
    * - 33
      - Weak inversion cannot meet the trim and step rows. With S of about 34 mV a binary reference-side trim reaches at most 0.68 S, about 23 mV, of span.
      - high
-     - Constraint on the revised input stage, which is not designed yet. The drawn comparator keeps S near 470 mV at typical.
-     - trimrange bench, once a revision exists
+     - Met. The revised stage stays in strong inversion, with S estimated at about 311 mV at slow from a DC sweep of one unit (doc/input_stage.rst, hand estimate), well above the 90 mV floor.
+     - trimrange bench; hand estimate in doc/input_stage.rst
    * - 34
      - No named route gives a trip scale flat in temperature without a reference generator.
      - high
-     - Constraint on the revised input stage, which is not designed yet. The drift record gives today's scale over temperature: at 1.8 V the span from code 0 to code 15 is 147.3 mV at 0 C, 150.5 mV at 27 C and 159.0 mV at 70 C (model parameters, typical process, comparator extracted).
-     - drift record
+     - Confirmed by the hand estimate. S follows about 0.58 (V_STORE - V_cs - V_0), with V_0 falling by about 0.56 mV/K, so supply is the dominant term (+-17% at typical from 1.62 to 1.98 V) and temperature adds +4% at 70 C. No term of the stage holds S flat without a reference, which the specification rules out, and the single-trim row stays open (finding 28).
+     - hand estimate in doc/input_stage.rst; trim-once record
    * - 35
      - A charge-limited single tail cannot regenerate, because the losing drain must still fall to a valid low through the same tail.
      - high
-     - Constraint on the revised input stage, which is not designed yet.
-     - decision bench, once a revision exists
+     - Respected. The revised comparator keeps one full 20 um tail. A weaker 8 um tail was only screened for its trip scale and was not kept (doc/input_stage.rst, attempts 2 and 3).
+     - decision bench at slow
    * - 36
      - The gain budget left out the process step that a one-point trim keeps.
      - medium
-     - The budget is written as a sum in the plan. Today's mean step at 27 C and 1.8 V is 10.04 mV at tt (run haztrip). The process part at ss and ff at 27 C and 1.8 V has not been measured.
-     - trip_error_once, once built
+     - The budget is written as a sum in the plan, and the trimonce bench prints the mean step at 27 C and 1.8 V and at the corner, so the two parts can be read apart. For the revised comparator extracted the step at 27 C and 1.8 V is 9.77 mV at tt, 9.43 mV at ss and 9.89 mV at ff (trim-once record), so the process part is small and g sets the error.
+     - trimonce bench; trim-once record
    * - 37
      - The two-core CI budget did not add up, and the trim-word search kept word 0 or 63 without saying so when the target lay beyond the span.
      - medium
-     - The README gives the time of every bench's runs in CI. The trim-word search now marks a result whose target lies beyond the range, and the trim search prints a plain line when it ends at word 0 or 63.
-     - search library tests (trim-out-of-reach, trim-out-of-reach-low, trim-within-reach); CI time in the README
+     - doc/ci_budget.rst gives every bench its CPU budget, trimonce included, from measured probe counts and probe times. The trim-word search marks a result whose target lies beyond the range, and the trim search prints a plain line when it ends at word 0 or 63.
+     - search library tests (trim-out-of-reach, trim-out-of-reach-low, trim-within-reach); doc/ci_budget.rst
+   * - 39
+     - The revised stage's precharge does not define the unit sources. With clk low cs sits at V_STORE, but every unit source stays about a threshold below it (1.09 to 1.16 V at slow, 1.34 to 1.38 V at tt, about 1.63 V at fast), and from 500 ns to 1 ms of precharge the sources of each group creep up by 120 to 167 mV at tt, by a different amount per group.
+     - high
+     - Not fixed, and the stage was built before this review ended. The reviewer would precharge each line's sources through a PMOS, or switch the units by their gates with every source on cs. The second was drawn and simulated (doc/input_stage.rst, attempt 4) and met the rate budget at tt on the schematic, but its trip scale followed the line drivers and it was not kept. See finding 29.
+     - review decks (long_tt, q_ttgear, q_slowfine); decision-rate record
+   * - 40
+     - A part trimmed once cannot stay within 20 mV with this stage. cs is 0.53, 0.61 and 0.69 V when ds crosses 1.2 V at slow, tt and fast, so S is about 330, 405 and 490 mV and moves about 0.95 of itself per volt of supply.
+     - high
+     - Not fixed. The reviewer sees no sizing of the stage that holds S flat without an overdrive that V_STORE does not set, which would be a bias generator, and suggests placing most of the code-8 trip in an offset that does not scale with S (not checked, and still about 16 mV at the extremes by hand). The row stays pending with the attempts of doc/input_stage.rst. See finding 28.
+     - trimonce bench; trim-once record
+   * - 41
+     - The fixture's trapezoidal integration with a 5 ns step through the precharge pumps the small source nodes of off units above the supply (2.05 V at slow, 2.8 to 4.5 V at tt, 3.3 V at fast on the code-0 sense unit), while gear or a 0.2 ns step gives 1.09, 1.34 and 1.63 V. The code-8 trip at tt is 96.57 mV with the fixture, 97.19 mV with a 0.2 ns step and 97.84 mV with gear, and 108.77 against 108.05 mV at fast.
+     - medium
+     - Not fixed in this release. Every bench keeps the fixture's trapezoidal integration, so its trips carry an error of about 1 mV, which matters against the 1 mV rate budget and less against the trip rows. Removing the floating nodes (finding 39) removes the effect. Until then a trip or rate figure within about 1 mV of a limit must be checked with gear or a shorter step.
+     - review runs bis_tt_trap, bis_tt_gear, bis_tt_fine, bis_fast_trap, bis_fast_gear (schematic); probe_integration in signoff/pending
+   * - 42
+     - The trim step at fast is close to its limit, 4.47 mV on the schematic at the word 3 to 4 carry, against the 5 mV limit and the 3 mV budget.
+     - medium
+     - Not changed. The drawn comparator gives 4.17 mV at fast (trimrange bench, development run build/dev/ax/trimrange_fast, extracted), and the CI figure is in the README. A narrower trim unit with a seventh bit, or less drift of S, would restore the budget.
+     - trimrange bench
+   * - 43
+     - The clock now drives 14 NAND inputs besides the tail and five reset PMOS, about 0.25 to 0.3 pF by hand, so the trip may depend on whatever drives clk. At slow through buf_2, clk reaches 50% 0.93 ns and 90% 2.0 ns after the source edge.
+     - medium
+     - Not fixed and not simulated. The fix would buffer clk inside the block from V_STORE. The benches drive clk through buf_2 as before, and the datasheet names that driver.
+     - hand case only
+   * - 44
+     - The design notes and netlist comments of the input stage did not match the netlist (sizes of xreset_cs, the clk PMOS and the base, the width of switches on the base lines, and the ratio of the line pull-ups), and most rows had not been run on this netlist.
+     - low
+     - Fixed in the text: doc/input_stage.rst and the netlist comments give the present sizes (pull-ups two thirds of their switches, base pull-ups about a third, 392 and 233 um of base switches). Every row was then run on this netlist in CI.
+     - CI run in the README
+   * - 45
+     - The drains overshoot V_STORE at the clock edge, to 1.74, 1.94 and 2.13 V at slow, tt and fast, as the input channels form.
+     - low
+     - No change needed. It is brief and common to both drains, and within the overshoot that the kit's 1.8 V devices take at fast.
+     - review decks q_*
+   * - 46
+     - At slow the drains take about 150 ns to settle within 10 mV of V_STORE after clk falls.
+     - low
+     - The datasheet states a minimum clk low time of 200 ns.
+     - review deck p_slow
+   * - 47
+     - The area of the revised comparator, about 9,334 um2 in the layout log, misses the 4,000 um2 budget.
+     - low
+     - Recorded as a budget miss. The drawn comparator covers 9,383 um2 (haztrip_comparator.area_um2, run comparator), and comparator_area stays in signoff/pending.
+     - run comparator

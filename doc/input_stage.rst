@@ -101,7 +101,7 @@ The stage measures close to the estimate. The mean step moves by -18% at slow an
 Attempt 1: precharged common source
 -----------------------------------
 
-Attempt 1 is the stage in spice/haztrip_comparator.spice. Its figures come from ``signoff sim build/dev/stage/stage.toml BENCH -D variant=a1 --corner C``, a configuration kept outside signoff/ that includes the locked limits and simulates the netlist copied into build/dev/stage/a1/. You can run any row again that way, with the same benches as signoff/haztrip.toml. The decision time at slow is met with a wide margin, and the decision bench found its trip 70 us after an above decision 2.2 mV above its quick trip (92.24 and 94.41 mV), inside its own 5 mV check.
+Attempt 1 is the stage in spice/haztrip_comparator.spice before its PMOS were lengthened (8.39 um base units, 0.15 um PMOS). Its figures come from ``signoff sim build/dev/stage/stage.toml BENCH -D variant=a1 --corner C``, a configuration kept outside signoff/ that includes the locked limits and simulates the netlist copied into build/dev/stage/a1/. You can run any row again that way, with the same benches as signoff/haztrip.toml. The decision time at slow is met with a wide margin, and the decision bench found its trip 70 us after an above decision 2.2 mV above its quick trip (92.24 and 94.41 mV), inside its own 5 mV check.
 
 .. list-table:: Locked rows of attempt 1 (schematic, nominal devices)
    :header-rows: 1
@@ -391,15 +391,132 @@ Both attempts change the tail alone, with the widths of attempt 1, and each was 
      - 1.204
      - a3_tt, a3_ttlo, a3_tthi
 
-Attempt 2 starves the tail, so that the pair runs closer to a tail-limited current and the common source follows V_STORE more closely. In velocity saturation the tail current then grows about linearly with V_STORE, and S with its square root. It lowers S by about a quarter (404 to about 310 mV at tt), which the bases would have to give back, and it cuts the hot extreme from +20.5% to +15.7% while the cold one stays at -12%. Attempt 3 raises the overdrive with a tail three times as strong, so that V_STORE and threshold shifts are a smaller fraction of it. It makes both extremes worse (-16.7% and +20.4%), because the stronger tail pulls the common source lower and S then follows V_STORE more fully. Neither attempt was resized or run against the locked rows, and neither had its single-trim error measured at the twelve extremes. Attempt 1 is kept, because neither screen comes near +-6% and neither has its locked rows shown.
+Attempt 2 starves the tail, so that the pair runs closer to a tail-limited current and the common source follows V_STORE more closely. In velocity saturation the tail current then grows about linearly with V_STORE, and S with its square root. It lowers S by about a quarter (404 to about 310 mV at tt), which the bases would have to give back, and it cuts the hot extreme from +20.5% to +15.7% while the cold one stays at -12%. Attempt 3 raises the overdrive with a tail three times as strong, so that V_STORE and threshold shifts are a smaller fraction of it. It makes both extremes worse (-16.7% and +20.4%), because the stronger tail pulls the common source lower and S then follows V_STORE more fully. Neither attempt was resized or run against the locked rows, and neither had its single-trim error measured at the twelve extremes. Neither screen comes near +-6%, and neither has its locked rows shown.
+
+Attempt 4: units switched by their gates
+----------------------------------------
+
+Each code and trim unit was reduced to its input device, with its source on cs and its gate on a line driven to V_EH (sense units, through a PMOS whose source is the V_EH pin) or to V_STORE (partners and trim units), or to ground when off. cs is held at V_STORE through precharge, so no node of the input stage keeps a level from the last decision. The development configuration build/dev/gate/gate.toml simulates the variants in build/dev/gate/ (schematic, nominal devices).
+
+.. list-table:: Units switched by their gates (schematic, nominal devices)
+   :header-rows: 1
+
+   * - Variant
+     - Figure
+     - Result
+     - Run
+   * - first cut, landed sizes
+     - 1 ms against 1 us trip, codes 0, 8, 15, tt
+     - -0.90, -0.98, -0.79 mV
+     - g1_rate_tt
+   * - resized (22 base units of 3.6 um, partners of one unit)
+     - 1 ms against 1 us trip, codes 0, 8, 15, tt
+     - 0.23, 0.23, 0.11 mV
+     - g8_rate_tt
+   * - resized
+     - trip steps at tt, slow, fast (mV)
+     - 8.59 to 9.04, 5.49 to 8.76, 7.83 to 12.56 (bow 9.7 mV at fast)
+     - g8_trip_*
+   * - resized
+     - single-trim error at slow and fast
+     - 39.9 and 23.8 mV
+     - g8_once_slow, g8_once_fast
+   * - resized, pull-ups twice as wide
+     - code 8 at word 32 at ff, 27 C, 1.8 V
+     - 114.4 mV with a bow of 17.7 mV, against 65.1 mV with the narrower pull-ups
+     - g9_trip_ff27, g8_trip_ff27
+
+The decision-rate budget is met at tt. The trip then depends on how fast the line drivers restore the gate lines that the falling cs kicks through the units' gate capacitance: halving the drive of the pull-ups moved the code-0 trip at tt from 32 to 66 mV (g7_trip_tt against g6_trip_tt). That dependence follows the PMOS through process, supply and temperature, so the single-trim error grew. The comparator was drawn in this form (4,845 um2, DRC and LVS clean), but the stage was not kept, because its behaviour at ff was not understood and the single trim was worse.
+
+The stage that was kept
+-----------------------
+
+Attempt 1 is kept with every PMOS of the block but the always-on base pull-ups lengthened to 0.3 um, the line and reset PMOS twice as wide, and 8.05 um base units. It leaves every locked row met on the development runs below (comparator extracted, nominal devices), draws 39.8 nA from V_STORE at fast against 1,038 nA for the landed circuit, and is drawn in 9,383 um2 against 11,465 um2. It does not fix the single trim or the decision rate.
+
+.. list-table:: Kept stage, comparator extracted, nominal devices (runs under build/dev/ax/ and build/records/)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Run
+   * - Step, min and max (mV)
+     - 9.34, 11.07
+     - 7.37, 8.83
+     - 10.16, 12.64
+     - trip_*
+   * - Mean step (mV)
+     - 9.80
+     - 8.19
+     - 11.47
+     - trip_*
+   * - Code 8 at word 32 (mV)
+     - 103.1
+     - 90.9
+     - 114.3
+     - trip_*
+   * - Trimmed error (mV)
+     -
+     - 15.25
+     -
+     - trim_slow
+   * - Whole circuit, code error
+     - 0
+     -
+     -
+     - system_tt
+   * - Store current, 1 kHz (nA)
+     -
+     -
+     - 39.8
+     - current_fast
+   * - Trip 1 ms after against 1 us after, largest (mV)
+     - 3.04
+     - 4.92
+     - 7.77
+     - records/decision-rate
+
+The single-trim error of this stage, from the trim-once record (``make trim-once`` job lines through records/sim.sh into build/records/trim-once, nominal devices, comparator extracted):
+
+.. list-table:: Single-trim error of the kept stage (mV, and the mean step against its value at 27 C and 1.8 V)
+   :header-rows: 1
+
+   * - Process
+     - 1.62 V, 0 C
+     - 1.62 V, 70 C
+     - 1.98 V, 0 C
+     - 1.98 V, 70 C
+     - Word
+     - Step at 27 C, 1.8 V (mV)
+   * - tt
+     - 24.48 (-15.4%)
+     - 4.96 (-1.9%)
+     - 3.25 (+0.4%)
+     - 20.22 (+14.2%)
+     - 33
+     - 9.766
+   * - ss
+     - 23.83 (-13.5%)
+     - 10.37 (-3.8%)
+     - 5.01 (+3.4%)
+     - 18.81 (+15.3%)
+     - 33
+     - 9.434
+   * - ff
+     - 19.05 (-12.0%)
+     - 2.48 (-0.5%)
+     - 5.98 (+3.9%)
+     - 25.90 (+15.4%)
+     - 32
+     - 9.891
+
+The process part is small (the step at 27 C and 1.8 V lies within -3.4% and +1.3% of typical), so the error is set by g, which spans -15% to +15% where supply and temperature pull the same way and stays within 4% where they pull apart. At the row's own corners the error is 23.83 mV at slow (ss, 1.62 V, 0 C) and 25.90 mV at fast (ff, 1.98 V, 70 C).
 
 What stays unmet
 ----------------
 
-The following stay unmet with attempt 1 on the schematic.
-
-- The single-trim error is 28.90 mV at ss, 0 C and 1.62 V, 24.09 mV at tt, 0 C and 1.62 V, and 22.16 mV at ff, 0 C and 1.62 V, against 20 mV. The g factor spans 0.86 to 1.21, against +-4%. No term of this stage holds S flat without a reference, which the specification rules out.
-- The trip 1 ms after a decision lies up to 5.62 mV above the 1 us trip (code 8 at tt), against 1 mV, because the unit sources are not defined through precharge.
-- The store current at ff, 1.98 V and 70 C is 638.9 nA against the 200 nA aim. The L = 0.15 um PMOS of the line drivers carry it.
-- The bow at fast is 3.01 mV against its 3 mV budget, with one step of 13.43 mV. The drawn comparator raises the step by about a tenth, which would put that step near 14.8 mV against the 15 mV limit.
-- The trim step at fast is 4.35 mV against its 3 mV budget (5 mV limit), since the trim unit was widened to 0.95 um for the span at slow.
+- The single-trim error, 23.8 mV at slow and 25.9 mV at fast with nominal devices (trim-once record), against 20 mV. With the trim absorbing process, g alone sets it, and no term of this stage holds S flat without a reference generator. Four attempts are recorded above: the precharged common source (attempt 1), a weaker and a stronger tail (attempts 2 and 3) and units switched by their gates (attempt 4). trip_error_once stays in signoff/pending.
+- The trip 1 ms after a decision, up to 7.77 mV above the 1 us trip (code 15 at fast), against 1 mV, because the unit sources are not defined through precharge (doc/decision_rate.rst). decision_history stays in signoff/pending.
+- The step drift, -16.4% at slow and +17.0% at fast against the +-15% budget (step_drift in signoff/pending).
+- The area, 9,383 um2 against the 4,000 um2 budget (comparator_area in signoff/pending).

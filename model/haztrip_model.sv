@@ -2,17 +2,17 @@
 
 `timescale 1ns / 1ps
 
-// Defaults from the model bench at tt (signoff sim signoff/haztrip.toml
-// model --corner tt), comparator extracted, the rest as schematics.
+// Defaults from the model bench at tt in the CI run of commit 5e8b601 (signoff
+// run signoff/haztrip.toml), comparator extracted, the rest as schematics.
 module haztrip_model #(
-    parameter real OFFSET_MV      = 34.783,
-    parameter real WEIGHT0_MV     = 11.306,
-    parameter real WEIGHT1_MV     = 20.753,
-    parameter real WEIGHT2_MV     = 41.126,
-    parameter real WEIGHT3_MV     = 80.548,
-    parameter real BOW_MV         = -3.175,
-    parameter real TRIM_STEP_MV   = 2.128,
-    parameter real DECISION_NS    = 2.313,
+    parameter real OFFSET_MV      = 24.243,
+    parameter real WEIGHT0_MV     = 10.151,
+    parameter real WEIGHT1_MV     = 20.162,
+    parameter real WEIGHT2_MV     = 39.027,
+    parameter real WEIGHT3_MV     = 78.815,
+    parameter real BOW_MV         = -1.183,
+    parameter real TRIM_STEP_MV   = 2.311,
+    parameter real DECISION_NS    = 2.952,
     parameter real SCHMITT_RISE_V = 0.5235,
     parameter real SCHMITT_FALL_V = 0.4850
 ) (

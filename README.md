@@ -110,23 +110,24 @@ Trips are found by successive approximation of the headroom, each window seeded 
 
 ## Status
 
-The figures below come from the CI run on a clean clone of commit 70c1b78, which holds the circuits, layout, model, logic, flow and benches of this release. Run `haztrip` is `signoff run signoff/haztrip.toml` and run `comparator` is `signoff run signoff/comparator.toml`, both as `make test` ran them there, and both ended SIGNOFF PASS. In run `haztrip` the comparator is simulated as extracted from its layout (wiring capacitance, parallel fingers merged by layout/extract.tcl), and the latch, Schmitt detector, level shifter and kit cells as schematics. Run `comparator` simulates Magic's own extraction of the comparator. Mismatch rows use 8 fixed-seed samples, and their figure is the worst sample. Trips are resolved to 0.2 mV, and over the trim words to 0.4 mV.
+The figures below come from the CI run on a clean clone of commit 5e8b601, which holds the revised comparator and the benches of this release, pinned to six cores with an empty HOME. Run `haztrip` is `signoff run signoff/haztrip.toml` and run `comparator` is `signoff run signoff/comparator.toml`, both as `make test` ran them there. Run `comparator` ended SIGNOFF PASS, and run `haztrip` ended SIGNOFF OPEN, with trip_error_once its only failing row, which is on the pending list. In run `haztrip` the comparator is simulated as extracted from its layout (wiring capacitance, parallel fingers merged by layout/extract.tcl), and the latch, Schmitt detector, level shifter and kit cells as schematics. Run `comparator` simulates Magic's own extraction of the comparator. Mismatch rows use 8 fixed-seed samples, and their figure is the worst sample. The resolution of each figure is given below the Benches table and in doc/ci_budget.rst.
 
 | Row | Limit | tt | slow | fast | Run | Netlist | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| trip_step_min | 5 mV min | 8.53 | 7.32 | 10.67 | haztrip | extracted | met |
-| trip_step_max | 15 mV max | 11.31 | 9.67 | 13.41 | haztrip | extracted | met |
-| trip_error_trimmed | 20 mV max | 3.56 | 13.20 | 15.51 | haztrip | extracted | met |
-| trip_error_untrimmed (stretch) | 30 mV max | 22.04 | | | haztrip | extracted | met, gates nothing |
-| trim_span_down | 40 mV min | 63.5 | 50.7 | 79.5 | haztrip | extracted | met |
-| trim_span_up | 40 mV min | 71.7 | 56.3 | 94.0 | haztrip | extracted | met |
-| trim_step | 5 mV max | 2.83 | 2.15 | 3.45 | haztrip | extracted | met |
+| trip_step_min | 5 mV min | 9.34 | 7.37 | 10.16 | haztrip | extracted | met |
+| trip_step_max | 15 mV max | 11.07 | 8.83 | 12.64 | haztrip | extracted | met |
+| trip_error_trimmed | 20 mV max | 4.09 | 18.24 | 13.75 | haztrip | extracted | met |
+| trip_error_once (the project's own row) | 20 mV max | | 24.37 | 27.59 | haztrip | extracted | missed, pending |
+| trip_error_untrimmed (stretch) | 30 mV max | 16.14 | | | haztrip | extracted | met, gates nothing |
+| trim_span_down | 40 mV min | 67.4 | 52.8 | 79.9 | haztrip | extracted | met |
+| trim_span_up | 40 mV min | 77.0 | 63.0 | 96.1 | haztrip | extracted | met |
+| trim_step | 5 mV max | 3.00 | 2.45 | 4.17 | haztrip | extracted | met |
 | schmitt_trip_rise | 0.40 to 0.65 V | 0.523 | 0.525 | 0.535 | haztrip | schematic | met |
 | schmitt_flag | 0 points | 0 | 0 | 0 | haztrip | schematic | met |
-| decision_time | 1000 ns max, slow | | 3.17 | | haztrip | extracted | met |
-| decision_time | 1000 ns max, slow | | 3.21 | | comparator | extracted (Magic's netlist) | met |
-| supply_current | 60 nA max, tt | 27.6 | | | haztrip | comparator extracted | met |
-| model_agreement | 4 mV max, tt | 1.73 | | | haztrip | model against the extracted comparator | met |
+| decision_time | 1000 ns max, slow | | 4.31 | | haztrip | extracted | met |
+| decision_time | 1000 ns max, slow | | 4.44 | | comparator | extracted (Magic's netlist) | met |
+| supply_current | 60 nA max, tt | 19.6 | | | haztrip | comparator extracted | met |
+| model_agreement | 4 mV max, tt | 1.37 | | | haztrip | model against the extracted comparator | met |
 | function_typical | 0 codes, tt | 0 | | | haztrip | comparator extracted | met |
 | function | 2 codes max | 0 | 1 | 1 | haztrip | comparator extracted | met |
 | logic_bench | 0 checks | 0 | | | haztrip | RTL around the model, Icarus | met |
@@ -134,19 +135,21 @@ The figures below come from the CI run on a clean clone of commit 70c1b78, which
 | flow_routing | 0 violations | 0 | | | haztrip | routed search, sky130hd | met |
 | flow_slack_slow, flow_slack_fast | 0 ns min | | 0.890 | 0.273 | haztrip | routed search, OpenSTA with parasitics | met |
 
-Run `comparator` also found zero DRC errors, an LVS match, an area of 11,465 um2 and 2765 fF of wiring capacitance, and its planted layout fault was caught by lvs. The faults check of run `haztrip` caught all four of its planted faults: the thin Schmitt detector (schmitt_trip_rise), the bit-3 units drawn at partner width and a bit-2 partner drawn with the base device (both trip_step_max, at every corner), and a search that stores the code below the one that tripped (logic_bench, 32 failed checks). The flow slacks are hold slacks at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries, and the worst setup slack is 37.4 ns against the 100 ns clock.
+Run `comparator` also found zero DRC errors, an LVS match, an area of 9,383 um2 and 2173 fF of wiring capacitance, and its planted layout fault was caught by lvs. The faults check of run `haztrip` caught all four of its planted faults: the thin Schmitt detector (schmitt_trip_rise), the bit-3 units drawn at partner width (trip_step_max 34.2 to 45.8 mV) and a bit-2 partner drawn with the base device (19.8 to 28.1 mV, both at every corner), and a search that stores the code below the one that tripped (logic_bench).
+
+A part trimmed once is judged by the trimonce bench: the word is searched at code 8 at 27 C and 1.8 V, and the 16 trips are found at the corner's own supply and temperature. Over its 8 samples the error is 22.98 to 24.37 mV at slow (ss, 1.62 V, 0 C) and 23.31 to 27.59 mV at fast (ff, 1.98 V, 70 C), against 20 mV, while the same parts trimmed at their own corner stay within 18.24 mV (trip_error_trimmed). The mean step at 27 C and 1.8 V is 9.18 to 9.48 mV at ss and 9.66 to 9.98 mV at ff (step_mean_nominal_mv), and at the corner 7.83 to 8.23 mV and 11.18 to 11.64 mV (step_mean_corner_mv), so the supply and temperature part sets the error. With nominal devices the trim-once record gives the error at the four supply and temperature extremes of each process (doc/input_stage.rst): up to 24.48 mV at tt, 23.83 mV at ss and 25.90 mV at ff.
 
 Trip points at trim word 32 (mV, run `haztrip`, trip bench, comparator extracted):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 34.8 | 46.1 | 55.5 | 66.5 | 75.9 | 86.7 | 95.7 | 106.3 | 115.3 | 125.9 | 134.5 | 144.5 | 154.0 | 164.2 | 174.1 | 185.3 |
-| slow | 34.1 | 43.8 | 52.3 | 61.7 | 70.1 | 78.3 | 86.6 | 95.7 | 103.0 | 112.3 | 120.0 | 128.9 | 136.6 | 145.1 | 152.9 | 161.5 |
-| fast | 35.9 | 49.0 | 59.7 | 72.6 | 83.3 | 96.2 | 106.8 | 120.2 | 131.2 | 143.8 | 155.2 | 167.6 | 178.8 | 192.1 | 204.0 | 217.2 |
+| tt | 24.2 | 34.4 | 44.4 | 53.8 | 63.3 | 73.1 | 83.3 | 92.8 | 103.1 | 112.6 | 122.0 | 131.6 | 141.1 | 150.4 | 161.5 | 171.2 |
+| slow | 25.2 | 33.6 | 42.4 | 50.2 | 58.3 | 65.7 | 74.5 | 82.9 | 90.9 | 99.0 | 107.1 | 114.9 | 123.1 | 131.2 | 139.8 | 148.1 |
+| fast | 24.3 | 35.9 | 48.5 | 59.5 | 69.7 | 80.6 | 92.4 | 103.2 | 114.3 | 125.6 | 138.0 | 149.2 | 160.5 | 171.7 | 184.4 | 196.3 |
 
-The mean step is 10.04 mV at typical, 8.49 mV at slow and 12.09 mV at fast (-15.4% and +20.5%), and the bow (largest distance from the line through codes 0 and 15) is 1.69, 2.09 and 2.14 mV (bow_mv of the trip bench). The trim search moves code 8 onto 100 mV, at word 39 at typical, 34 at slow and 44 at fast in the system bench, and at words 37 to 42, 32 to 37 and 42 to 46 over the mismatch samples of the trim bench. The model's parameters and its agreement at each code are in the datasheet.
+The mean step is 9.80 mV at typical, 8.19 mV at slow and 11.47 mV at fast (-16.4% and +17.0%), and the bow (largest distance from the line through codes 0 and 15) is 1.23, 0.75 and 1.92 mV (bow_mv of the trip bench). The trim search moves code 8 onto 100 mV, at word 33 at typical, 27 at slow and 37 at fast in the system bench, and at words 26 to 37 over the mismatch samples of the trim bench at the three corners.
 
-Records outside CI, each with the run that made it: the drift of a part trimmed once, from the model (doc/model_drift.rst, up to 23.9 mV at 1.98 V and 70 C at typical process), the trip 1 ms against 1 us after a decision (doc/decision_rate.rst, up to 6.75 mV higher at code 15, extracted), the input-referred noise, an estimate from .noise (doc/noise.rst, about 123 uV at typical), and the crossings (doc/crossings.rst).
+Records outside CI, each with the run that made it: the single trim at the supply and temperature extremes (``make trim-once``, doc/input_stage.rst), the trip 1 ms against 1 us after a decision (doc/decision_rate.rst, up to 7.77 mV higher at code 15 at fast, revised comparator extracted), the store current at ff, 1.98 V and 70 C (39.8 nA, current bench at fast, development run, extracted), the drift of a part trimmed once from the model of the landed comparator (doc/model_drift.rst, not run again), the input-referred noise of the landed comparator, an estimate from .noise (doc/noise.rst, about 123 uV at typical, not run again), and the crossings of the landed circuit (doc/crossings.rst, not run again).
 
 ### CI time
 
@@ -154,27 +157,28 @@ Records outside CI, each with the run that made it: the drift of a part trimmed 
 | --- | --- | --- | --- |
 | CI of commit 70c1b78, clean clone, empty HOME | 8 | 1884 s (31.4 min) | 10,638 s (177 min) |
 | CI of commit 38a3212, clean clone, empty HOME, `taskset -c 0,1` | 2 | 4967 s (82.8 min) | 9,666 s (161 min) |
-| CI of commit 37b6989, clean clone, empty HOME, `taskset -c 2-7` | 6 | 2261 s (37.7 min) | 10,504 s (175 min) |
 | CI of commit 88ec587, clean clone, empty HOME | 8 | 2107 s (35.1 min) | 13,765 s (229 min) |
+| CI of commit 5e8b601, clean clone, empty HOME, `taskset -c 2-7` | 6 | 2649 s (44.1 min) | 12,562 s (209 min) |
+| CI of commit 5e8b601, clean clone, empty HOME, `taskset -c 0,1` | 2 | 5582 s (93.0 min) | 10,870 s (181 min) |
 
-Of the 1884 s, the specification rows of run `haztrip` took 1509 s and its four planted faults 360 s, with run `comparator` (about 510 s) alongside. One comparator transient of two 1 us clock periods took 2.1 to 2.4 s (transient_s of the trip bench at the three corners, with eight runs sharing the 8 cores), against 4.0 to 4.7 s in the CI run of commit b406036 on another machine of the same kind. The two-core run shared the machine with the six-core run on the other cores for its last 75 minutes, and with record simulations before that, so its time is that of a loaded machine. Between 38a3212 and 37b6989 only the documents, the records outside CI and two shared procedures of the benches changed, and the six-core run gave the same figures as the run of 70c1b78. The run of commit 88ec587, whose benches print the same figures as those of 70c1b78, took 3.0 to 3.3 s a transient against 2.1 to 2.4 s and 30% more CPU, so the same benches cost more or less from one run to the next on this machine. The two-core run is under the 90 minutes of the plan and over the 60 aimed for, and the eight-core run is over its 30 minutes, with its longest single run (trimrange at fast, 501 s) over the 5 minutes of the plan, so ci_time stays in signoff/pending.
+The two runs of commit 5e8b601 ran side by side on the 8-core machine, each pinned to its own cores, so every core was busy for the first 44 minutes. Both ended with exit 0 and printed the same figures. The two-core run took 93.0 minutes, under the 120 minutes after which a CI run does not land but over the 90 minutes of the plan, and the six-core run took 44.1 minutes against the 30 minutes planned for eight cores, with its longest single run (trimrange at fast, 586 s) over the 5 minutes of the plan. Their 181 and 209 CPU minutes lie above the budget of 157, because a probe took 2.7 to 3.1 s on the loaded machine against the 1.6 s budgeted, so ci_time stays in signoff/pending.
 
-The time of each bench's runs in that CI run, from the times of their run folders' files, is below. Each run is one ngspice or Icarus process, and the flow runs on up to two threads. The runs shared the 8 cores with each other, and at times more runs than cores were active, so the sum, about 12,900 s, lies above the 10,638 s of CPU that the whole run used.
+Every bench has a CPU budget, from its measured probe count and a probe time of 1.6 s, which is what a probe took in a two-core CI scaled to the shorter probe of this release (doc/ci_budget.rst gives the derivation). The table gives the budget and the time of each bench's runs in the six-core run of commit 5e8b601, from the times of their run folders' files. Those runs shared the machine with the two-core run, and a probe of the trip bench took 2.65 to 3.11 s there (transient_s), against about 1.4 s on a quiet machine, so their times lie well above the budget.
 
-| Bench | Runs | Time of its runs, s |
-| --- | --- | --- |
-| trim | 24 (8 samples at three corners) | 5994, longest 306 |
-| untrimmed | 8 (samples at tt) | 1513 |
-| trimrange | 3 | 1440, longest 501 |
-| system | 3 | 1149, longest 400 |
-| trip | 3 | 520 |
-| decision | 1 (slow) | 238 |
-| model | 1 (tt) | 361 |
-| flow | 1 | 101 |
-| current | 1 (tt) | 52 |
-| schmitt | 3 | 27 |
-| logic | 1 | under 1 |
-| faults of run `haztrip` | trip at three corners for each comparator fault, schmitt at three corners, logic once | 491, 527, about 27, under 1 |
-| decision in run `comparator` | 1 (slow) and its layout fault | about 460 and 39 |
+| Bench | Runs | Probes a run in that run | Budget, CPU min | Six-core run of 5e8b601, min |
+| --- | --- | --- | --- | --- |
+| trip | 3 | 81 | 5.9 | 11.6 |
+| trimrange | 3 | 200 | 16.0 | 28.9 |
+| trim | 24 (8 samples at three corners) | 50 to 72 | 42.9 | 57.8 |
+| untrimmed | 8 (samples at tt) | 39 to 54 | 9.0 | 12.0 |
+| trimonce | 16 (8 samples at slow and fast) | 72 to 86 | 35.0 | 49.5 |
+| system | 3 | 14, then six whole-circuit transients | 12.5 | 22.9 |
+| model | 1 (tt) | 99, then the timed and Schmitt decks | 3.9 | 6.7 |
+| decision, run `haztrip` | 1 (slow) | 11, then settled and timed decks | 3.0 | 4.2 |
+| decision, run `comparator` (Magic's netlist) | 1 (slow) | as above | 8.4 | 9.4 |
+| schmitt, current, logic, flow | 3, 1, 1, 1 | | 2.3 | 2.2 |
+| comparator faults (bit 3, bit 2 partner) | 3 trip runs each | about 100 | 16.0 | 31.1 |
+| other faults, layout, DRC, LVS, unit tests | | | 2.4 | about 2 |
+| all of CI | | | 157 | 209 (CPU of the whole run) |
 
 Every open row, and every part of the specification that is not built yet, is listed with its figure and reason in signoff/pending. The design failures met so far, with their causes and fixes, are in the design notes under doc/, next to the table of the design review.
