@@ -338,6 +338,9 @@ The clean-clone CI of commit 5e8b601, with the revised comparator and every benc
      - 2649 s (44.1 min)
      - 12,562 s (209 min)
      - 2.65 to 3.11 s
+   * - 8, machine otherwise idle (commit fa524b7, documents and model defaults only)
+     - 1434 s (23.9 min)
+     - 9,131 s (152 min)
+     - 1.84 to 2.03 s
 
-Every core of the machine was busy while both ran, and a probe took about twice the 1.6 s of the budget, so both runs spent more CPU than the 157 minutes above. The two-core run is over the 90 minutes of the plan and under the 120 minutes after which CI does not land.
-
+Every core of the machine was busy while both ran, and a probe took about twice the 1.6 s of the budget, so both runs spent more CPU than the 157 minutes above. The two-core run is over the 90 minutes of the plan and under the 120 minutes after which CI does not land. On an otherwise idle machine the eight-core run of commit fa524b7 spent 152 CPU minutes, within the budget.
