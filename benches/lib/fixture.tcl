@@ -131,7 +131,7 @@ proc fixture::pins {names values} {
 # The comparator and latch with their drivers and load
 # Every code and trim pin starts low. A given clock wave comes with its rising edges.
 # The fixture's own clock guides the step for 8 ns after each rising edge, since
-# the revised schematic decides within 3.5 ns at slow and a guide of 8 ns moved
+# the drawn comparator decides within 4.4 ns at slow and a guide of 8 ns moved
 # no trip by more than 0.06 mV from one of 12 ns.
 proc fixture::deck {path period {eh_wave ""} {clock_wave ""} {edges {}}} {
     variable vdd
@@ -378,8 +378,9 @@ proc fixture::decide_word {target word} {
 }
 
 # Trip of a word that brackets the target, to 0.5 mV
-# Both bracketing words lie within one trim step of the target, at most about
-# 3.5 mV, so a window of 4 mV either side holds them. An error of 0.25 mV on
+# Both bracketing words lie within one trim step of the target, 4.17 mV at most
+# on the drawn comparator at fast, so a window of 4 mV either side holds them
+# nearly always, and one that misses is moved past its end. An error of 0.25 mV on
 # each decides the nearer word wrongly only where the two differ by less than
 # 0.5 mV, and then costs at most that.
 proc fixture::trip_at_word {target word} {
