@@ -9,7 +9,7 @@ namespace eval noise {
     variable overdrive 0.005
     variable edge 1.1e-6
     variable spacing 5e-12
-    variable samples 600
+    variable samples 1600
     variable window 4
     variable lowest 1
     variable highest 100e9

@@ -57,7 +57,7 @@ Run ``make crossings``. It runs ``signoff sim records/crossings.toml BENCH --sch
 Results
 -------
 
-A run named crossings.BENCH is the run of that bench that ``make crossings`` makes at the point named. Every figure below comes from the schematics of the landed comparator, before its input stage was revised, and the record was not run again since (base units of 8.91 um, latch pair of 8/0.3 um NMOS and 16/0.3 um PMOS, no estimated wire loads), with the trip probes that decide 0.1 us and 1.1 us after the operating point and the trip windows centred on the step of their carry kind. The drawn comparator is not simulated here.
+A run named crossings.BENCH is the run of that bench that ``make crossings`` makes at the point named, made with its commands on the working tree of commit 0204fb0. Every figure below comes from the schematics of the revised comparator (common source held at V_STORE through precharge, switch lines driven by NAND2s of bit and clk, base units of 8.05 um), the latch, the Schmitt detector, the level shifter and the kit cells. The drawn comparator is not simulated here.
 
 .. list-table:: Figures of the crossings runs (schematic)
    :header-rows: 1
@@ -72,70 +72,70 @@ A run named crossings.BENCH is the run of that bench that ``make crossings`` mak
      - I_VEH max (nA)
      - I_STORE average (nA)
    * - ff-1.62V-70C
-     - 8.89, 9.58
-     - 0.94
-     - 30.9, 168.0
-     - 2.31
+     - 8.29, 10.29
+     - 1.14
+     - 20.8, 160.1
+     - 2.73
      - 0.535, 0.513
      - 0
      - 29.0
-     - 485
+     - 25.4
    * - ss-1.98V-0C
-     - 8.48, 9.30
-     - 1.18
-     - 46.5, 178.7
-     - 1.83
+     - 7.95, 9.48
+     - 2.15
+     - 34.7, 163.8
+     - 2.08
      - 0.525, 0.451
      - 0
      - 0.42
-     - 20.3
+     - 19.8
    * - ss-1.62V-70C
-     - 7.68, 9.14
-     - 1.29
-     - 39.5, 164.3
-     - 2.88
+     - 7.61, 8.83
+     - 1.13
+     - 30.1, 154.1
+     - 3.27
      - 0.553, 0.513
      - 0
      - 6.40
-     - 22.0
+     - 16.5
    * - ff-1.98V-0C
-     - 9.10, 11.42
-     - 3.87
-     - 39.3, 187.3
-     - 1.46
+     - 7.42, 10.90
+     - 2.79
+     - 26.9, 166.5
+     - 1.54
      - 0.502, 0.468
      - 0
      - 2.41
-     - 51.5
+     - 20.3
    * - slow_swapped
-     - 7.14, 7.72
-     - 0.97
-     - 41.5, 152.1
-     - 2.57
+     - 6.77, 7.46
+     - 0.98
+     - 32.4, 139.7
+     - 3.14
      - 0.525, 0.451
      - 0
      - 0.40
-     - 15.6
+     - 15.4
    * - fast_swapped
-     - 10.39, 11.53
-     - 1.80
-     - 35.3, 197.7
-     - 1.82
+     - 10.05, 11.88
+     - 1.38
+     - 22.6, 185.1
+     - 1.86
      - 0.535, 0.513
      - 0
      - 29.6
-     - 1039
+     - 36.6
 
-The step, bow and trip columns come from crossings.trip, t_decide from crossings.decision, the Schmitt columns from crossings.schmitt and I_STORE from crossings.current, rerun with the step guide described below. All 24 runs ended, and the comparator, latch, Schmitt detector and level shifter worked at every point. The trip_step_min, trip_step_max, decision_time, schmitt_trip_rise and schmitt_flag rows are met at all six points. The hysteresis check of the decision bench passed at all six, with the trip after an above decision 0.8 mV below (slow_swapped) to 3.4 mV above (fast_swapped) the bench's quick trip at code 8.
+The step, bow and trip columns come from crossings.trip, t_decide from crossings.decision, the Schmitt columns from crossings.schmitt and I_STORE from crossings.current. All 24 runs ended, and the comparator, latch, Schmitt detector and level shifter worked at every point. Every row printed against these points is met: trip_step_min, trip_step_max, decision_time, schmitt_trip_rise, schmitt_flag and supply_current (``tclsh records/report.tcl crossings build/records/crossings``: 24 runs, 0 rows missed or runs failed). The hysteresis check of the decision bench passed at all six, with the trip 70 us after an above decision 1.17 mV (slow_swapped) to 3.92 mV (ff-1.62V-70C) above the bench's own code-8 trip.
 
-Rows missed
------------
+Store current
+-------------
 
-The average V_STORE current misses supply_current (60 nA) at the two points with the ff process at 70 C: 485 nA at ff-1.62V-70C and 1039 nA at fast_swapped (crossings.current, schematic). The row applies at tt only, where it is met, so neither is a failure against the specification. The draw is steady, between 1.02 and 1.06 uA in every half period at fast, so it is leakage. Which devices carry it has not been separated. The other points lie between 15.6 and 51.5 nA.
+The average V_STORE current stays between 15.4 and 36.6 nA at all six points, under the 60 nA of supply_current, which applies at tt only. The landed comparator drew 485 nA at ff-1.62V-70C and 1039 nA at fast_swapped, a steady leakage of about 1 uA at ff and 70 C. It was the off-leakage of the 0.15 um PMOS that drove the switch lines, and the 0.3 um PMOS of the revised comparator removed it (doc/input_stage.rst). On the drawn comparator the current bench at fast (ff, 1.98 V, 70 C) reads 39.8 nA (development run build/dev/ax/current_fast, extracted).
 
-The first runs of the current bench read 6612 nA at fast and 13077 nA at ff-1.98V-0C. In those runs the output latch sat at its metastable point, with above and its complement both at 0.91 V, for a whole precharge, and drew 57 uA. The bench stepped through each falling clock edge with steps of up to 1 us, as the trip probes did before their step guide. It now writes its deck with corners of a step guide every 1 ns for 200 ns after each falling edge and every 0.5 ns for 12 ns after each rising edge, and the latch holds its state at every point. At tt the figure moved from 23.2 nA to 23.4 nA.
+The current bench writes its deck with corners of a step guide every 1 ns for 200 ns after each falling edge and every 0.5 ns for 12 ns after each rising edge. Without that guide, the first runs of the landed comparator read 6612 nA at fast and 13077 nA at ff-1.98V-0C, because the output latch sat at its metastable point, with above and its complement both at 0.91 V, for a whole precharge and drew 57 uA.
 
 Other findings
 --------------
 
-The mean step, the code-0 to code-15 span over 15, is 7.37 mV at slow_swapped and 10.83 mV at fast_swapped, against 8.91 mV at typical (``signoff sim signoff/haztrip.toml trip --schematic --corner tt``). That is -17% and +22%, outside the +-15% step-drift budget, as at the slow and fast corners themselves. The bow reaches 3.87 mV at ff-1.98V-0C, over its 3 mV budget, where its steps also spread widest (9.10 to 11.42 mV). The drawn comparator's steps are about a tenth larger than the schematic's (design review, finding 21), so these figures are a guide to the drawn circuit and not its figures.
+The mean step, the code-0 to code-15 span over 15, is 7.15 mV at slow_swapped and 10.83 mV at fast_swapped, against 8.79 mV at typical (``signoff sim signoff/haztrip.toml trip --schematic --corner tt``, run build/dev/xs/trip_tt_sch). That is -18.6% and +23.3%, outside the +-15% step-drift budget, as at the slow and fast corners themselves (step_drift in signoff/pending). The bow reaches 2.79 mV at ff-1.98V-0C, under its 3 mV budget, where its steps also spread widest (7.42 to 10.90 mV). The drawn comparator's steps differ from the schematic's (design review, finding 21), so these figures are a guide to the drawn circuit and not its figures.

@@ -3,7 +3,7 @@ Haztrip headroom monitor
 
 Haztrip tells your power manager how far the harvester node V_EH sits below the store V_STORE. It returns the headroom V_STORE − V_EH as a 4-bit code whose sixteen trip points are placed 10 mV apart, from 20 mV at code 0 to 170 mV at code 15, so that the power manager can hand over from boost to direct charging before the harvester overtakes the store. The monitor uses no reference voltage and no resistive divider. A clocked comparator compares V_EH with V_STORE directly, and its offset, and so its trip point, is set by binary-sized input units that the code moves onto the sense side. The trip therefore follows V_STORE by construction. A 6-bit trim word on pins removes the residual offset at one code, and a Schmitt detector powered from V_EH tells whether there is any harvest at all.
 
-The monitor is built on SKY130 (sky130A devices and sky130_fd_sc_hd cells). Every figure in this datasheet names the run that made it and says whether it comes from the schematic, the extracted layout or the model. The runs are named in `Runs`_ at the end. A few records were not run again on the revised comparator, and their figures are labelled as those of the landed comparator, the one before commit 5e8b601.
+The monitor is built on SKY130 (sky130A devices and sky130_fd_sc_hd cells). Every figure in this datasheet names the run that made it and says whether it comes from the schematic, the extracted layout or the model. The runs are named in `Runs`_ at the end. Every record was run on the revised comparator; a figure of the landed comparator, the one before commit 5e8b601, is named as such.
 
 Block diagram
 -------------
@@ -130,7 +130,7 @@ Operating conditions
    * - Source impedance at veh
      - the benches drive veh through 10 kOhm with 1 nF at the pin, and vstore through 10 Ohm with 100 nF
    * - Pin drivers
-     - clk, code and trim are driven by sky130_fd_sc_hd cells powered from V_STORE. The benches drive clk through a sky130_fd_sc_hd__buf_2, and no other clk driver was simulated (see `Known limits`_). A buf_2 or an inv_1 on the code and trim pins moved a trip by 0.13 mV or less on the landed comparator (pin-driver record in the design notes, schematic).
+     - clk, code and trim are driven by sky130_fd_sc_hd cells powered from V_STORE. The benches drive clk through a sky130_fd_sc_hd__buf_2, and no other clk driver was simulated (see `Known limits`_). A buf_2 or an inv_1 on the code and trim pins moved a trip by 0.06 mV or less (pin-driver record in the design notes, revised comparator, schematic).
 
 Operation
 ---------
@@ -427,7 +427,7 @@ The drawn comparator, with its arrays, drivers, tail, integration capacitors and
 Noise
 -----
 
-The noise record was not run again on the revised comparator, so no noise figure of the present input stage is available. For the landed comparator (common source floating through precharge, inverter line drivers, 0.15 um PMOS) the input-referred noise at the code-8 trip was estimated at about 123 uV (1 sigma) at typical and 98 uV at slow, which spreads the trip by about 0.12 mV and 0.10 mV (1 sigma). These figures are an estimate from a .noise analysis of the integration phase held still, combined with the integration time measured from a transient, and not a periodic noise analysis, which ngspice does not have. They leave out the noise of the latch during regeneration, which may be of the same order. The method and its assumptions are in the noise record (``make noise``, run on the working tree of commit d7a82f4, landed comparator extracted). On the landed comparator a decision 5 mV from the trip, as in the decision-time row, was about 40 sigma away.
+The input-referred noise of the comparator at the code-8 trip is estimated at about 117 uV (1 sigma) at typical and 90 uV at slow, which spreads the trip by about 0.12 mV and 0.09 mV (1 sigma); a decision within about ±0.35 mV of the trip at typical (±0.27 mV at slow) is uncertain. These figures are an estimate from a .noise analysis of the integration phase held still, combined with the integration time measured from a transient, and not a periodic noise analysis, which ngspice does not have. They leave out the noise of the latch during regeneration, which may be of the same order. The method and its assumptions are in the noise record (noise record, comparator extracted). A decision 5 mV from the trip, as in the decision-time row, is about 43 sigma away at typical and 55 sigma at slow.
 
 Model
 -----
@@ -464,7 +464,7 @@ The model's trips lie within 1.37 mV of the transistors' at every code (code 11 
 
 The defaults in model/haztrip_model.sv are the parameters above, and the logic bench runs haztrip_search around the model with them.
 
-To model another corner, take the parameters from the model bench or the characterise bench of the drift record at that corner, and pass them as parameter overrides. The drift record (``make drift``) gives them over V_STORE of 1.62, 1.8 and 1.98 V and 0, 27 and 70 C at typical process, for the landed comparator. It was not run again on the revised comparator. The model holds no mismatch, no noise and no dependence on the time since the last decision.
+To model another corner, take the parameters from the model bench or the characterise bench of the drift record at that corner, and pass them as parameter overrides. The drift record (``make drift``) gives them over V_STORE of 1.62, 1.8 and 1.98 V and 0, 27 and 70 C at typical process (drift record, comparator extracted). With the word trimmed once at 1.8 V and 27 C, the model's largest trip error over that grid is 24.4 mV, at code 15 at 1.62 V and 0 C, close to the 24.48 mV that the trim-once record finds on the transistors there. The model holds no mismatch, no noise and no dependence on the time since the last decision.
 
 Layout
 ------
@@ -517,12 +517,12 @@ Runs
    * - build/dev/ax/current_fast
      - a development run of the current bench of signoff/haztrip.toml at fast (ff, 1.98 V, 70 C), comparator extracted
    * - drift record
-     - ``make drift`` commands on the working tree of commit 92bbb4e with the model and its benches (doc/model_drift.rst), model characterised on the landed comparator extracted at typical process. Not run again on the revised comparator.
+     - ``make drift`` job lines through records/sim.sh into build/records/drift on the working tree of commit 0204fb0 (doc/model_drift.rst), model characterised on the revised comparator extracted at typical process
    * - noise record
-     - ``make noise`` commands on the working tree of commit d7a82f4 with the noise bench (doc/noise.rst), landed comparator extracted. Not run again on the revised comparator.
+     - ``make noise`` job lines through records/sim.sh into build/records/noise on the working tree of commit 0204fb0, with the bench's sampled window widened to 8 ns (doc/noise.rst), revised comparator extracted
    * - hysteresis record, crossings record, pin-driver record
-     - ``make hysteresis``, ``make crossings`` and ``make pindrivers`` on the schematics of the earlier release, as the design notes and the crossings record say
+     - the job lines of ``make hysteresis``, ``make crossings`` and ``make pindrivers`` through records/sim.sh into build/records on the working tree of commit 0204fb0, on the schematics of the revised comparator (design notes, crossings record)
 
-The trim-once record, the decision-rate record and build/dev/ax/current_fast simulate the same extracted comparator netlist as run haztrip. The landed comparator is the one before commit 5e8b601, unchanged since commit 70c1b78, with its common source floating through precharge, inverter line drivers and 0.15 um PMOS.
+The trim-once, decision-rate, drift and noise records and build/dev/ax/current_fast simulate the same extracted comparator netlist as run haztrip. The landed comparator is the one before commit 5e8b601, unchanged since commit 70c1b78, with its common source floating through precharge, inverter line drivers and 0.15 um PMOS.
 
 The tables behind the plots are in doc/datasheet, written by ``make datasheet DATASHEET_RUN=build/signoff/haztrip DATASHEET_LABEL="..."`` from run haztrip, and the plots are drawn from them by ``make datasheet``.

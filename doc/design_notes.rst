@@ -271,7 +271,7 @@ The precharge needs short time steps
 Records outside CI
 ------------------
 
-These entries come from benches that CI does not run. ``make hysteresis`` and ``make pindrivers`` run them through records/haztrip_records.toml, and a run named haztrip_records.BENCH is ``signoff sim records/haztrip_records.toml BENCH --schematic`` at the corner named, as those targets make it. Every figure here comes from the schematics with the comparator's 8/0.3 um latch NMOS and 16/0.3 um latch PMOS and without its estimated wire loads, before the base units were widened to 8.91 um for the drawn comparator.
+These entries come from benches that CI does not run. ``make hysteresis`` and ``make pindrivers`` run them through records/haztrip_records.toml, and a run named haztrip_records.BENCH is ``signoff sim records/haztrip_records.toml BENCH --schematic`` at the corner named, as those targets make it. The hysteresis and pin-driver figures come from the schematics of the revised comparator, from the job lines of ``make hysteresis`` and ``make pindrivers`` on the working tree of commit 0204fb0. The figures of the last entry, on the trip that rises with the time since the last decision, come from the schematics with the comparator's 8/0.3 um latch NMOS and 16/0.3 um latch PMOS and without its estimated wire loads, before the base units were widened to 8.91 um for the drawn comparator, unless the revised comparator is named.
 
 A 1 us probe cannot step V_EH through the pin
    The 10 kohm and 1 nF at veh have a 10 us time constant, so a plain step of the source 1 us before an edge leaves the pin about 45 mV short. The decision-rate bench moves the source while the clock is still high and the latch has decided, and drives it past the new level for 0.4 us by the amount that lands the pin on that level. Both of its gaps use the same move, and the headroom is read at the pins at the edge as in every bench.
@@ -283,9 +283,9 @@ Unnamed drains in the extraction
    Magic names the comparator's drain nets by their position (a_n12505_6446# and a_n11800_8826#), so the noise bench cannot find ds and dr by name. It finds them from the wiring of the latch NMOS, whose gate sits on one output and whose other terminal is the drain of its side.
 
 Hysteresis
-   The hysteresis bench finds each trip at trim word 32 twice, 70 us after a decision 50 mV above it and 70 us after one 50 mV below it, each to 0.05 mV. The hysteresis is the trip after a below decision minus the trip after an above one, so a comparator that favours its last answer gives a positive figure. The aim is under 0.5 mV, and every code meets it. All 16 codes at typical lie within -0.035 and +0.028 mV, and the largest figure is 0.299 mV at code 8 at fast (haztrip_records.hysteresis). The same bench read 6.997 mV at code 8 on a copy of the schematic with 7 mV of hysteresis added at the comparator input. On the 2/0.3 um latch pair it read 0.613 mV at code 0 at fast.
+   The hysteresis bench finds each trip at trim word 32 twice, 70 us after a decision 50 mV above it and 70 us after one 50 mV below it, each to 0.05 mV. The hysteresis is the trip after a below decision minus the trip after an above one, so a comparator that favours its last answer gives a positive figure. The aim is under 0.5 mV, and every code meets it. On the revised comparator all 16 codes at typical lie within -0.066 and +0.059 mV, and the largest magnitude is 0.097 mV at code 0 at slow (haztrip_records.hysteresis, schematic). On the landed comparator the largest was 0.299 mV at code 8 at fast. The same bench read 6.997 mV at code 8 on a copy of the landed schematic with 7 mV of hysteresis added at the comparator input. On the 2/0.3 um latch pair it read 0.613 mV at code 0 at fast.
 
-   .. list-table:: Trips at trim word 32 after an above and after a below decision (haztrip_records.hysteresis, schematic)
+   .. list-table:: Trips at trim word 32 after an above and after a below decision (haztrip_records.hysteresis, revised comparator, schematic)
       :header-rows: 1
 
       * - Corner
@@ -295,24 +295,24 @@ Hysteresis
         - Hysteresis (mV)
       * - tt
         - 0, 8, 15
-        - 31.105, 111.212, 183.493
-        - 31.070, 111.208, 183.459
-        - -0.035, -0.004, -0.034
+        - 28.517, 100.448, 164.972
+        - 28.545, 100.476, 165.000
+        - 0.028, 0.028, 0.028
       * - slow
         - 0, 8, 15
-        - 34.495, 100.528, 158.917
-        - 34.429, 100.400, 158.914
-        - -0.066, -0.128, -0.004
+        - 33.015, 91.534, 142.406
+        - 32.918, 91.562, 142.403
+        - -0.097, 0.028, -0.003
       * - fast
         - 0, 8, 15
-        - 24.236, 122.340, 210.853
-        - 24.255, 122.639, 210.868
-        - 0.020, 0.299, 0.016
+        - 23.424, 111.277, 188.620
+        - 23.451, 111.305, 188.617
+        - 0.028, 0.028, -0.003
 
 Pin drivers
-   The codetrips bench finds the trips of codes 0, 8 and 15 at trim word 32 to 0.05 mV, with the trip bench's probe. ``make pindrivers`` runs it with sky130_fd_sc_hd__buf_2 and with sky130_fd_sc_hd__inv_1 driving all ten code and trim pins (HAZTRIP_PIN_DRIVER=inv_1, whose sources are inverted so that every pin keeps its level). No trip moves by 0.5 mV, and the largest move is 0.128 mV (haztrip_records.codetrips).
+   The codetrips bench finds the trips of codes 0, 8 and 15 at trim word 32 to 0.05 mV, with the trip bench's probe. ``make pindrivers`` runs it with sky130_fd_sc_hd__buf_2 and with sky130_fd_sc_hd__inv_1 driving all ten code and trim pins (HAZTRIP_PIN_DRIVER=inv_1, whose sources are inverted so that every pin keeps its level). On the revised comparator no trip moves by 0.5 mV, and the largest move is 0.059 mV (haztrip_records.codetrips, the job lines of ``make pindrivers`` on the working tree of commit 0204fb0, schematic). On the landed comparator the largest move was 0.128 mV.
 
-   .. list-table:: Trips with each pin driver (haztrip_records.codetrips, schematic)
+   .. list-table:: Trips with each pin driver (haztrip_records.codetrips, revised comparator, schematic)
       :header-rows: 1
 
       * - Corner
@@ -322,22 +322,22 @@ Pin drivers
         - Moved (mV)
       * - tt
         - 0, 8, 15
-        - 30.945, 110.132, 180.829
-        - 30.945, 110.071, 180.829
-        - 0.000, -0.061, 0.000
+        - 27.886, 96.369, 159.717
+        - 27.881, 96.328, 159.776
+        - -0.005, -0.041, 0.059
       * - slow
         - 0, 8, 15
-        - 34.646, 100.154, 158.642
-        - 34.646, 100.153, 158.672
-        - 0.000, -0.001, 0.030
+        - 32.386, 90.414, 139.727
+        - 32.387, 90.378, 139.727
+        - 0.001, -0.036, 0.000
       * - fast
         - 0, 8, 15
-        - 24.577, 119.924, 205.643
-        - 24.543, 119.954, 205.515
-        - -0.034, 0.030, -0.128
+        - 22.586, 108.297, 185.011
+        - 22.586, 108.297, 185.012
+        - 0.000, 0.000, 0.001
 
 Trip that rises with the time since the last decision
-   A trip found 70 us after a decision lies above the trip found 1 us after one at the same headroom, and by more at the higher codes. At codes 0, 8 and 15 the difference is 0.15, 1.23 and 2.73 mV at typical, -0.13, 0.43 and 0.24 mV at slow, and -0.33, 2.30 and 5.44 mV at fast (quick and settled trips of haztrip_records.hysteresis). The trip, trim and system benches decide 1 us or 10 us apart, while the monitor decides at 1 kHz. The decision bench times its decisions against the quick trip, so its rising decision has only 2.6 to 4.6 mV of overdrive at the crossings (the crossings record).
+   A trip found 70 us after a decision lies above the trip found 1 us after one at the same headroom, and by more at the higher codes. At codes 0, 8 and 15 the difference was 0.15, 1.23 and 2.73 mV at typical, -0.13, 0.43 and 0.24 mV at slow, and -0.33, 2.30 and 5.44 mV at fast on the landed comparator (quick and settled trips of haztrip_records.hysteresis). On the revised comparator it is 0.62, 4.04 and 5.21 mV at typical, 0.62, 1.18 and 2.68 mV at slow and 0.85, 2.92 and 3.62 mV at fast (the same record on the working tree of commit 0204fb0, schematic); its 1 ms figures on the extraction are in doc/decision_rate.rst. The trip, trim and system benches decide 1 us or 10 us apart, while the monitor decides at 1 kHz. The decision bench times its decisions against the quick trip, so its rising decision had only 2.6 to 4.6 mV of overdrive at the crossings on the landed comparator, and has 1.1 to 3.8 mV on the revised one (the crossings record, schematic).
 
    2 ns before the decision edge at code 15 at fast, the common source sits at 1.523 V 1 us after a decision and at 1.672 V 70 us after one, the source of an on sense unit at 1.517 V and 1.665 V, and the source of an off bit-3 partner at 1.578 V and 1.726 V (one quick and one settled probe at 205 mV, a scratch bench on the hysteresis fixture, schematic). With the tail off, these nodes float through the precharge and charge up through the input units, ever more slowly, so their level at the next edge depends on the time since the last decision. The sources of off units give their charge back to the drains during the decision, and the difference grows with the number of partners that are off.
 

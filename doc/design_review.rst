@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 20
      - Supply current bench stepping over the precharge. The current bench read 6612 nA at fast and 13077 nA at ff, 1.98 V and 0 C (crossings.current, schematic), because with steps of up to 1 us at each falling clock edge the output latch sat at its metastable point, both outputs at 0.91 V, for a whole precharge and drew 57 uA.
      - medium
-     - The current bench is now a command bench that writes its deck with a step guide through every clock edge, and the latch holds its state. supply_current is 23.4 nA at typical (run of the guided bench, schematic). At ff and 70 C the monitor leaks about 1 uA (1038 nA at fast, 485 nA at ff, 1.62 V and 70 C), which the row, judged at typical, does not cover (crossings record).
+     - The current bench is now a command bench that writes its deck with a step guide through every clock edge, and the latch holds its state. supply_current is 23.4 nA at typical (run of the guided bench, schematic). At ff and 70 C the landed comparator leaked about 1 uA (1038 nA at fast, 485 nA at ff, 1.62 V and 70 C, crossings record on its schematic), through the off-leakage of its 0.15 um line-driver PMOS. The revised comparator draws 39.8 nA at fast (current bench, development run build/dev/ax/current_fast, extracted), and the crossings record on its schematic reads 15.4 to 36.6 nA at all six crossings (doc/crossings.rst).
      - current bench; ``make crossings``
    * - 21
      - Extracted trip moved by the wiring. The first drawn comparator put the code-8 trip at word 32 about 20 mV above the schematic's at slow (120.5 mV against 100.1 mV, decision bench), because outp and outn carried 29.7 fF and 31.8 fF of wiring and ds and dr 293 fF and 348 fF. Its first clean drawing always decided one way, from 10 fF of unmatched coupling between ds and outn.
@@ -175,7 +175,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 32
      - No noise figure. No bench estimated the comparator's input-referred noise at the trip.
      - low
-     - The noise record estimates it from .noise of the integration phase held still and the integration time of a transient: about 123 uV (1 sigma) at typical and 98 uV at slow at the code-8 trip of the landed comparator, which spreads the trip by about 0.12 and 0.10 mV. It is stated as an estimate in the datasheet. The record was not run again on the revised comparator.
+     - The noise record estimates it from .noise of the integration phase held still and the integration time of a transient: about 117 uV (1 sigma) at typical and 90 uV at slow at the code-8 trip of the revised comparator, extracted, which spreads the trip by about 0.12 and 0.09 mV (noise record on the working tree of commit 0204fb0; the landed comparator gave 123 and 98 uV). It is stated as an estimate in the datasheet.
      - noise record (``make noise``, doc/noise.rst)
    * - 33
      - Weak inversion cannot meet the trim and step rows. With S of about 34 mV a binary reference-side trim reaches at most 0.68 S, about 23 mV, of span.

@@ -1,7 +1,7 @@
 Comparator noise
 ================
 
-The comparator decides on charge. When the clock rises, the tail pulls the common source down and the input units of both sides discharge their drains (ds on the sense side, dr on the reference side), each carrying 1.4 pF of MOS capacitance besides its junctions and wiring. The difference of the two drain currents is integrated onto the drains until the drains have fallen far enough for the latch NMOS to conduct, and the latch then regenerates on the drain difference it has been given. The noise of the input units during that short integration sets how sharply a decision turns over at the trip.
+The comparator decides on charge. When the clock rises, the tail pulls the common source down and the input units of both sides discharge their drains (ds on the sense side, dr on the reference side), each carrying the capacitance of its input units and latch devices besides its junctions and wiring (2.26 pF in all at typical, from the figures below). The difference of the two drain currents is integrated onto the drains until the drains have fallen far enough for the latch NMOS to conduct, and the latch then regenerates on the drain difference it has been given. The noise of the input units during that short integration sets how sharply a decision turns over at the trip.
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient. The figures in this record are therefore an estimate from a small-signal ``.noise`` analysis of the integration phase held still, combined with a box integrator whose length is measured from a transient of the real comparator. They are not the result of a periodic noise analysis, and they should be read as an estimate with the assumptions listed below.
 
@@ -12,7 +12,7 @@ The record bench (benches/noise.tcl) takes five steps at one corner, all at code
 
 1. It searches the trip to 0.2 mV with the bench fixture of the trip benches (clock through a kit buffer, V_EH through 10 kohm and 1 nF).
 2. It makes a copy of the netlist in which the comparator's two drain nets are brought out as ports. The nets are found from the netlist itself: the drain of a side is the net that the latch NMOS with its gate on the other output joins to its own output.
-3. It runs two timed decisions on the copy, 5 mV above and 5 mV below the trip, with a time-step guide every 5 ps for 3 ns after the clock edge. The drain gain g(t) is the change of v(ds) - v(dr) between the two runs divided by the 10 mV between them. It grows while the currents are integrated, peaks when the latch takes over, and then collapses as both drains fall.
+3. It runs two timed decisions on the copy, 5 mV above and 5 mV below the trip, with a time-step guide every 5 ps for 8 ns after the clock edge, twice the slowest decision of the revised comparator (4.3 ns at slow). The drain gain g(t) is the change of v(ds) - v(dr) between the two runs divided by the 10 mV between them. It grows while the currents are integrated, peaks when the latch takes over, and then collapses as both drains fall.
 4. It runs ``.noise`` on a bench-only deck of the integration phase. The clock is held high, every pin is an ideal source, the drains are held by voltage sources at the level they pass at the steepest rise of g(t), and the outputs are held at V_STORE as they sit during integration, so the cross-coupled pair cannot regenerate in the operating point. Current-controlled voltage sources turn the two hold currents into voltages, and the output is their difference, with V_EH as the input source, from 1 Hz to 100 GHz at 20 points a decade.
 5. It integrates the output noise through the box integrator and refers it to the headroom.
 
@@ -39,7 +39,7 @@ Assumptions
 
 The estimate rests on these assumptions, and every one of them can move it.
 
-* One operating point, at the steepest rise of the drain gain, stands for the whole integration. The units are in saturation there, but the currents fall as the drains fall. In the noise deck's operating point at typical, run outside the bench on the extracted comparator, a 1 um sense unit has 0.97 V across it against a saturation voltage of 0.42 V.
+* One operating point, at the steepest rise of the drain gain, stands for the whole integration. The units are in saturation there, but the currents fall as the drains fall. In the noise deck's operating point at typical, run outside the bench on the extracted landed comparator (before the input stage was revised), a 1 um sense unit has 0.97 V across it against a saturation voltage of 0.42 V.
 * The integration ends at the peak of the drain gain. Noise that the input units add after the latch NMOS start to conduct, the latch's own noise during regeneration and the kT/C left on outp and outn are all left out. A threshold difference of the latch NMOS pair reaches the headroom divided by a gain of only 1 to 2 (Design notes, Untrimmed offset set by the latch NMOS pair), so the latch's noise could be of the same order as this estimate. A transient with seeded noise sources sized from ``.noise`` would settle it.
 * Flicker noise is integrated from 1 Hz. Flicker noise below the decision rate acts as a slowly drifting offset rather than as noise on each decision.
 * V_EH and V_STORE are ideal in the noise deck, so the noise of the harvester and of the store is not the comparator's and is not counted. The 10 kohm and 1 nF source of the fixture alone would add sqrt(kT/1 nF), about 2 uV.
@@ -91,74 +91,76 @@ The bench prints these figures.
 Results
 -------
 
-The figures below come from one run of each corner, made with the two job lines of ``make noise`` through records/sim.sh into build/dev/noise/records/, on the working tree of commit d7a82f4. The comparator was extracted from its layout, and the latch and kit cells were schematics. Both runs ended and none failed. Earlier runs of the bench at both corners, made before its last changes to log lines and checks, gave the same figures to the last digit.
+The figures below come from one run of each corner, made with the two job lines of ``make noise`` through records/sim.sh into build/records/noise/, on the working tree of commit 0204fb0 with the bench's sampled window widened to 8 ns. The comparator is the revised one (common source held at V_STORE through precharge, NAND2 line drivers, 0.3 um PMOS), extracted from its layout, and the latch and kit cells were schematics. Both runs ended and none failed.
 
-.. list-table:: Noise at the code-8 trip, trim word 32 (noise bench, comparator extracted)
+The first run at slow failed with "the drain gain still rises at the end of the sampled window": the window was 3 ns long, sized for the landed comparator, and the revised comparator hands over to its latch 2.14 ns after the clock pin at slow, so the steepest rise and the peak did not both fit with the edge's offset. The window now spans 8 ns. The run at typical gave the same figures with either window.
+
+.. list-table:: Noise at the code-8 trip, trim word 32 (noise bench, revised comparator extracted)
    :header-rows: 1
 
    * - Figure
      - tt
      - slow
    * - trip_mv
-     - 115.43
-     - 103.12
+     - 103.08
+     - 90.83
    * - integration_ns
-     - 0.423
-     - 0.508
+     - 0.513
+     - 0.646
    * - handover_ns
-     - 0.911
-     - 1.205
+     - 1.375
+     - 2.137
    * - drain_gain
-     - 2.465
-     - 2.796
+     - 2.652
+     - 3.041
    * - drain_v
-     - 1.569
-     - 1.373
+     - 1.530
+     - 1.317
    * - transconductance_ms
-     - 12.312
-     - 11.394
+     - 11.697
+     - 10.830
    * - drain_cap_pf
-     - 2.114
-     - 2.071
+     - 2.263
+     - 2.302
    * - noise_density_nv_rthz
-     - 3.499
-     - 3.049
+     - 3.671
+     - 3.176
    * - noise_sigma_uv
-     - 120.3
-     - 95.6
+     - 114.6
+     - 88.3
    * - flicker_sigma_uv
-     - 15.9
-     - 12.6
+     - 17.1
+     - 13.6
    * - ktc_sigma_uv
-     - 25.4
-     - 21.6
+     - 22.8
+     - 18.8
    * - total_sigma_uv
-     - 122.9
-     - 98.0
+     - 116.9
+     - 90.3
    * - uncertain_band_mv
-     - 0.737
-     - 0.588
+     - 0.701
+     - 0.542
 
-The input-referred density is 3.40 nV/rtHz at 100 MHz and 112 nV/rtHz at 1 kHz at typical (2.94 and 88.7 nV/rtHz at slow), with the flicker corner near 1 MHz. Flicker noise makes 1.7% of the integrated power at both corners. The drain capacitance of 2.1 pF agrees with the 1.4 pF of MOS capacitance and the 0.37 pF of extracted wiring on each drain (Design notes, Extracted trip 20 mV high), with junctions and overlaps making up the rest, which supports the box model. On the schematic, which has no wiring, the same bench at typical reads 1.66 pF, an integration time of 0.359 ns and a drain gain of 2.728, and noise_sigma_uv is 118.7 uV against 120.3 uV extracted (``signoff sim records/noise.toml noise --corner tt --schematic``, same working tree).
+The input-referred density is 3.57 nV/rtHz at 100 MHz and 121 nV/rtHz at 1 kHz at typical (3.07 and 95.9 nV/rtHz at slow). Flicker noise makes 2.2% of the integrated power at typical and 2.4% at slow. The landed comparator, in the same record on the working tree of commit d7a82f4, gave 122.9 uV at typical and 98.0 uV at slow, with integration times of 0.423 and 0.508 ns; the revised stage integrates longer, because its clock edge is slower (doc/input_stage.rst), and its noise is slightly lower. The drain capacitance of 2.26 to 2.30 pF is close to the 2.1 pF of the landed comparator, whose units were about a tenth wider.
 
-.. list-table:: Shares of the output noise power (noise bench, comparator extracted)
+.. list-table:: Shares of the output noise power (noise bench, revised comparator extracted)
    :header-rows: 1
 
    * - Devices
      - tt
      - slow
    * - reference input units
-     - 50.9%
-     - 49.7%
+     - 51.5%
+     - 50.3%
    * - sense input units
-     - 45.4%
-     - 45.1%
+     - 45.3%
+     - 45.2%
    * - source switches
-     - 2.4%
-     - 3.7%
+     - 2.1%
+     - 3.3%
    * - drain capacitors
-     - 1.2%
-     - 1.4%
+     - 1.0%
+     - 1.1%
    * - tail
      - 0.1%
      - 0.1%
@@ -171,6 +173,6 @@ The input units make 96% of the noise at both corners, split nearly evenly betwe
 Trip spread
 -----------
 
-The decision at code 8 has a spread of about 0.12 mV (1 sigma) of headroom at typical and 0.10 mV at slow. A decision within about ±0.37 mV of the trip at typical (±0.29 mV at slow) is uncertain, and outside that band it is wrong less than 0.13% of the time. The estimate moves with the definition of the integration time. With the whole span from the clock pin to the peak of the drain gain as the box (0.911 ns at typical), the same density gives about 82 uV instead of 120 uV (white-noise arithmetic on the figures at typical).
+The decision at code 8 has a spread of about 0.12 mV (1 sigma) of headroom at typical and 0.09 mV at slow. A decision within about ±0.35 mV of the trip at typical (±0.27 mV at slow) is uncertain, and outside that band it is wrong less than 0.13% of the time. The estimate moves with the definition of the integration time. With the whole span from the clock pin to the peak of the drain gain as the box (1.375 ns at typical), the same density gives about 70 uV instead of 115 uV (white-noise arithmetic on the figures at typical).
 
-The trip searches of the benches bisect to 0.2 mV, which is about 1.6 sigma. ngspice decides without noise, so the trips that the benches report are the noise-free trips. A search on silicon would find a trip anywhere within about ±0.4 mV of it. The decision-time row decides 5 mV past the trip, which is about 40 sigma at typical and 50 sigma at slow, so noise never changes that decision. Against the 10 mV step between codes and the 20 mV trimmed trip-error limit, the uncertain band is small.
+The trip searches of the benches bisect to 0.2 mV, which is about 1.7 sigma. ngspice decides without noise, so the trips that the benches report are the noise-free trips. A search on silicon would find a trip anywhere within about ±0.35 mV of it. The decision-time row decides 5 mV past the trip, which is about 43 sigma at typical and 55 sigma at slow, so noise never changes that decision. Against the 10 mV step between codes and the 20 mV trimmed trip-error limit, the uncertain band is small. The schematic of the revised comparator was not run through this record.

@@ -242,11 +242,28 @@ proc decisionrate {folder} {
             incr over [expr {$mark ne ""}]
         }
     }
-    foreach line $failed {
-        puts "decisionrate: $line"
+    return [summary decisionrate $failed "$rows codes, $over over the 1 mV budget, [llength $failed] of 3 runs failed"]
+}
+
+# Print each failed run and the summary line of a report, and tell whether no run failed
+proc summary {table failed line} {
+    foreach entry $failed {
+        puts "$table: $entry"
     }
-    puts "decisionrate: $rows codes, $over over the 1 mV budget, [llength $failed] of 3 runs failed"
+    puts "$table: $line"
     return [expr {[llength $failed] == 0}]
+}
+
+# The figure called name of a run's values, which must be a finite number
+proc number {values name} {
+    if {![dict exists $values $name]} {
+        error "no $name"
+    }
+    set value [dict get $values $name]
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "$name is not a number: '$value'"
+    }
+    return $value
 }
 
 # Rows {code 1us 1ms shift} of one run, each figure checked against the others
@@ -257,14 +274,7 @@ proc rate_rows {values codes} {
     foreach code $codes {
         set row [list $code]
         foreach name [list trip_1us_code${code}_mv trip_1ms_code${code}_mv rate_shift_code${code}_mv] {
-            if {![dict exists $values $name]} {
-                error "no $name"
-            }
-            set value [dict get $values $name]
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                error "$name is not a number: '$value'"
-            }
-            lappend row $value
+            lappend row [number $values $name]
         }
         lassign $row -> short long shift
         if {abs($long - $short - $shift) > 0.0015} {
@@ -273,13 +283,7 @@ proc rate_rows {values codes} {
         lappend rows $row
         lappend shifts $shift
     }
-    if {![dict exists $values rate_shift_max_mv]} {
-        error "no rate_shift_max_mv"
-    }
-    set largest [dict get $values rate_shift_max_mv]
-    if {![string is double -strict $largest]} {
-        error "rate_shift_max_mv is not a number: '$largest'"
-    }
+    set largest [number $values rate_shift_max_mv]
     set magnitude [tcl::mathfunc::max {*}[lmap shift $shifts {expr {abs($shift)}}]]
     set listed [lmap shift $shifts {expr {abs($shift - $largest) <= 0.0005}}]
     if {abs(abs($largest) - $magnitude) > 0.0005 || 1 ni $listed} {
@@ -332,11 +336,7 @@ proc trimonce {folder} {
             }
         }
     }
-    foreach line $failed {
-        puts "trimonce: $line"
-    }
-    puts "trimonce: $rows points, $beyond beyond 20 mV, [llength $failed] of 12 runs failed"
-    return [expr {[llength $failed] == 0}]
+    return [summary trimonce $failed "$rows points, $beyond beyond 20 mV, [llength $failed] of 12 runs failed"]
 }
 
 # Figures of one single-trim run, each checked to be a number
@@ -355,17 +355,7 @@ proc once_row {folder run names} {
         error "the run failed, see $log"
     }
     set values [figures $folder trimonce $run]
-    set row {}
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "no $name"
-        }
-        set value [dict get $values $name]
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-            error "$name is not a number: '$value'"
-        }
-        lappend row $value
-    }
+    set row [lmap name $names {number $values $name}]
     if {![string is integer -strict [lindex $row 1]] || !([lindex $row 2] > 0)} {
         error "trim word '[lindex $row 1]' or mean step '[lindex $row 2]' is out of range"
     }

@@ -149,7 +149,7 @@ Trip points at trim word 32 (mV, run `haztrip`, trip bench, comparator extracted
 
 The mean step is 9.80 mV at typical, 8.19 mV at slow and 11.47 mV at fast (-16.4% and +17.0%), and the bow (largest distance from the line through codes 0 and 15) is 1.23, 0.75 and 1.92 mV (bow_mv of the trip bench). The trim search moves code 8 onto 100 mV, at word 33 at typical, 27 at slow and 37 at fast in the system bench, and at words 26 to 37 over the mismatch samples of the trim bench at the three corners.
 
-Records outside CI, each with the run that made it: the single trim at the supply and temperature extremes (``make trim-once``, doc/input_stage.rst), the trip 1 ms against 1 us after a decision (doc/decision_rate.rst, up to 7.77 mV higher at code 15 at fast, revised comparator extracted), the store current at ff, 1.98 V and 70 C (39.8 nA, current bench at fast, development run, extracted), the drift of a part trimmed once from the model of the landed comparator (doc/model_drift.rst, not run again), the input-referred noise of the landed comparator, an estimate from .noise (doc/noise.rst, about 123 uV at typical, not run again), and the crossings of the landed circuit (doc/crossings.rst, not run again).
+Records outside CI, each with the run that made it: the single trim at the supply and temperature extremes (``make trim-once``, doc/input_stage.rst), the trip 1 ms against 1 us after a decision (doc/decision_rate.rst, up to 7.77 mV higher at code 15 at fast, revised comparator extracted), the store current at ff, 1.98 V and 70 C (39.8 nA, current bench at fast, development run, extracted), the drift of a part trimmed once, from the model characterised on the extracted comparator over supply and temperature at typical (doc/model_drift.rst, largest error 24.4 mV at 1.62 V and 0 C), the input-referred noise, an estimate from .noise (doc/noise.rst, about 117 uV at typical and 90 uV at slow, extracted), and the crossings of supply and temperature on the schematics (doc/crossings.rst, every row printed met, store current 15.4 to 36.6 nA). The drift, noise, crossings, pin-driver and hysteresis records were run on the working tree of commit 0204fb0.
 
 ### CI time
 
