@@ -342,5 +342,9 @@ The clean-clone CI of commit 5e8b601, with the revised comparator and every benc
      - 1434 s (23.9 min)
      - 9,131 s (152 min)
      - 1.84 to 2.03 s
+   * - 2 (``taskset -c 0,1``), machine otherwise idle (commit a93c263, records and report only)
+     - 5581 s (93.0 min)
+     - 10,972 s (183 min)
+     - 2.30 to 5.43 s
 
-Every core of the machine was busy while both ran, and a probe took about twice the 1.6 s of the budget, so both runs spent more CPU than the 157 minutes above. The two-core run is over the 90 minutes of the plan and under the 120 minutes after which CI does not land. On an otherwise idle machine the eight-core run of commit fa524b7 spent 152 CPU minutes, within the budget.
+Every core of the machine was busy while both ran, and a probe took about twice the 1.6 s of the budget, so both runs spent more CPU than the 157 minutes above. The two-core run is over the 90 minutes of the plan and under the 120 minutes after which CI does not land. On an otherwise idle machine the eight-core run of commit fa524b7 spent 152 CPU minutes, within the budget. The two-core run of commit a93c263, alone on the machine and with the same figures, spent 183 CPU minutes and took 93.0 minutes, with both cores busy throughout, so the budget's assumption that a two-core CI spends the CPU of an eight-core one does not hold: it spent 1.2 times as much. The plan's 90 minutes on two cores needs about 180 CPU minutes or less in a two-core run, and 60 minutes about 120; neither is met, and ci_time stays in signoff/pending. The cause of the extra CPU on two cores (more simulations than cores, or the memory and cache they share) was not separated.

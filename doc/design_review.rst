@@ -165,7 +165,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 30
      - CI out of reach of a two-core machine. Adding the model, logic, flow and single-trim benches raises the CPU time of CI.
      - medium
-     - Every bench has a CPU budget in doc/ci_budget.rst and the README, about 157 CPU minutes in all. A probe guides the step for 8 ns after each rising edge instead of 12 and stops 40 ns after the read edge, with 0.85 of the time points and the same trips to 0.06 mV. The trimmed and single-trim curves are resolved to 0.8 mV and the untrimmed one to 1.6 mV, each a tenth or less of its margin, and the trim words' bracketing trips to 0.5 mV in a 4 mV window. Dropping coupling capacitors below 0.1 or 0.5 fF moved trips by up to 2.1 mV and saved no time point, so the extraction keeps them all. The clean-clone CI of commit 5e8b601 pinned to two cores took 93.0 minutes (181 CPU minutes), side by side with a run pinned to the other six cores for its first 44 minutes, which is under the 120 minutes after which CI does not land but over the plan's 90, so ci_time stays in signoff/pending.
+     - Every bench has a CPU budget in doc/ci_budget.rst and the README, about 157 CPU minutes in all. A probe guides the step for 8 ns after each rising edge instead of 12 and stops 40 ns after the read edge, with 0.85 of the time points and the same trips to 0.06 mV. The trimmed and single-trim curves are resolved to 0.8 mV and the untrimmed one to 1.6 mV, each a tenth or less of its margin, and the trim words' bracketing trips to 0.5 mV in a 4 mV window. Dropping coupling capacitors below 0.1 or 0.5 fF moved trips by up to 2.1 mV and saved no time point, so the extraction keeps them all. The clean-clone CI of commit 5e8b601 pinned to two cores took 93.0 minutes (181 CPU minutes), side by side with a run pinned to the other six cores for its first 44 minutes, which is under the 120 minutes after which CI does not land but over the plan's 90. Run alone on an otherwise idle machine, the two-core CI of commit a93c263 took 93.0 minutes too (183 CPU minutes, the same figures), so ci_time stays in signoff/pending.
      - wall and CPU time of .ci/run pinned to two cores, in the README
    * - 31
      - About 1 uA from V_STORE when hot. At ff, 1.98 V and 70 C the monitor drew 1038 nA (crossings record, schematic), and the current row is judged at typical only.

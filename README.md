@@ -161,8 +161,9 @@ Records outside CI, each with the run that made it: the single trim at the suppl
 | CI of commit 5e8b601, clean clone, empty HOME, `taskset -c 2-7` | 6 | 2649 s (44.1 min) | 12,562 s (209 min) |
 | CI of commit 5e8b601, clean clone, empty HOME, `taskset -c 0,1` | 2 | 5582 s (93.0 min) | 10,870 s (181 min) |
 | CI of commit fa524b7, clean clone, empty HOME, machine otherwise idle | 8 | 1434 s (23.9 min) | 9,131 s (152 min) |
+| CI of commit a93c263, clean clone, empty HOME, `taskset -c 0,1`, machine otherwise idle | 2 | 5581 s (93.0 min) | 10,972 s (183 min) |
 
-The two runs of commit 5e8b601 ran side by side on the 8-core machine, each pinned to its own cores, so every core was busy for the first 44 minutes. Both ended with exit 0 and printed the same figures. The two-core run took 93.0 minutes, under the 120 minutes after which a CI run does not land but over the 90 minutes of the plan, and the six-core run took 44.1 minutes against the 30 minutes planned for eight cores, with its longest single run (trimrange at fast, 586 s) over the 5 minutes of the plan. Their 181 and 209 CPU minutes lie above the budget of 157, because a probe took 2.7 to 3.1 s on the loaded machine against the 1.6 s budgeted, so ci_time stays in signoff/pending. Commit fa524b7 changes only the documents, the pending list and the model's default parameters, and its CI on all eight cores of an otherwise idle machine gave the same figures in 23.9 minutes with 152 CPU minutes, within the budget of 157, with a trip-bench probe of 1.84 to 2.03 s and its longest run (trimrange at fast) 419 s. A two-core run of that commit was not made.
+The two runs of commit 5e8b601 ran side by side on the 8-core machine, each pinned to its own cores, so every core was busy for the first 44 minutes. Both ended with exit 0 and printed the same figures. The two-core run took 93.0 minutes, under the 120 minutes after which a CI run does not land but over the 90 minutes of the plan, and the six-core run took 44.1 minutes against the 30 minutes planned for eight cores, with its longest single run (trimrange at fast, 586 s) over the 5 minutes of the plan. Their 181 and 209 CPU minutes lie above the budget of 157, because a probe took 2.7 to 3.1 s on the loaded machine against the 1.6 s budgeted, so ci_time stays in signoff/pending. Commit fa524b7 changes only the documents, the pending list and the model's default parameters, and its CI on all eight cores of an otherwise idle machine gave the same figures in 23.9 minutes with 152 CPU minutes, within the budget of 157, with a trip-bench probe of 1.84 to 2.03 s and its longest run (trimrange at fast) 419 s. Commit a93c263 (records, the noise bench's window and the report's shared checks, no change to a CI bench) then ran pinned to two cores on an otherwise idle machine: exit 0, the same figures to the last digit, 5581 s (93.0 minutes) and 10,972 CPU seconds (183 minutes), with a trip-bench probe of 2.30 to 5.43 s of wall time. Two cores were busy for the whole run, so the wall time is the CPU time over two, and that CPU time is 1.2 times that of the eight-core run of the same benches; which part of it comes from running more simulations than cores has not been separated. The two-core CI therefore misses the plan's 90 minutes by 3 minutes on a quiet machine too, and ci_time stays in signoff/pending.
 
 Every bench has a CPU budget, from its measured probe count and a probe time of 1.6 s, which is what a probe took in a two-core CI scaled to the shorter probe of this release (doc/ci_budget.rst gives the derivation). The table gives the budget and the time of each bench's runs in the six-core run of commit 5e8b601, from the times of their run folders' files. Those runs shared the machine with the two-core run, and a probe of the trip bench took 2.65 to 3.11 s there (transient_s), against about 1.4 s on a quiet machine, so their times lie well above the budget.
 
