@@ -304,7 +304,7 @@ At 1.8 V and 27 C the model puts code 8 at 100.75 mV with word 33, the word that
      - 20.4
      - 20.4
 
-The largest error is -24.4 mV, at code 15 at 1.62 V and 0 C, where codes 13 to 15 lie beyond 20 mV, and 20.4 mV at code 15 at 1.98 V and 70 C. The other seven points stay within 15.9 mV. The error grows with the code because the weights follow V_STORE and temperature (the span from code 0 to code 15 is 123.9 mV at 1.62 V and 0 C, 146.8 mV at 1.8 V and 27 C and 167.1 mV at 1.98 V and 70 C), which is the gain drift that the trim at one code cannot remove. The trim step moves from 1.92 to 2.65 mV a word, so the trim word itself would differ from point to point as well. The offset moves by only 2.3 mV over the grid, against 6.7 mV for the landed comparator, since the common source now starts every decision at V_STORE. The transistors agree: the trim-once record (doc/input_stage.rst, comparator extracted, nominal devices) finds 24.48 mV at tt, 1.62 V, 0 C and 20.22 mV at tt, 1.98 V, 70 C, both at word 33.
+The largest error is -24.4 mV, at code 15 at 1.62 V and 0 C, where codes 13 to 15 lie beyond 20 mV, and 20.4 mV at code 15 at 1.98 V and 70 C. The other seven points stay within 15.9 mV. The error grows with the code because the weights follow V_STORE and temperature (the span from code 0 to code 15 is 123.9 mV at 1.62 V and 0 C, 146.8 mV at 1.8 V and 27 C and 167.1 mV at 1.98 V and 70 C), which is the gain drift that the trim at one code cannot remove. The trim step moves from 1.92 to 2.65 mV a word, so the trim word itself would differ from point to point as well. The offset moves by only 2.3 mV over the grid, against 6.7 mV for the landed comparator; the cause of that change was not separated. The transistors agree: the trim-once record (doc/input_stage.rst, comparator extracted, nominal devices) finds 24.48 mV at tt, 1.62 V, 0 C and 20.22 mV at tt, 1.98 V, 70 C, both at word 33.
 
 The Schmitt trips follow temperature alone (0.510, 0.524 and 0.544 V rising at 0, 27 and 70 C), because the detector runs from V_EH. The decision time stays between 2.44 and 3.95 ns.
 
